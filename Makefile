@@ -1,0 +1,68 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := vco_core bias tail_filter follower
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XHOME := build/xhome
+CONFIG := signoff/tamedtank.toml
+SWEEPS := sweeps/tamedtank.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CORNER ?= tt
+TEMP ?= 27
+corner_tt_27 := tt
+corner_ss_85 := ss_hot
+corner_ss_-40 := ss_cold
+corner_ff_85 := ff_hot
+corner_ff_-40 := ff_cold
+WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
+
+.PHONY: all setup netlist typ wake tune wakefull test pytest signoff pex model datasheet clean
+
+all: netlist
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(XHOME)/.xschem
+	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
+	  --tcl 'set undo_type memory' $<
+	@test -s $@
+
+typ: setup netlist
+	signoff sim $(CONFIG) osc --corner tt | grep -E '^osc tt'
+
+wake: setup netlist
+	@test -n "$(WAKE_CORNER)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP); use tt 27, ss or ff at 85 or -40"; exit 2; }
+	signoff sim $(CONFIG) wake --corner $(WAKE_CORNER) | grep -E '^wake '
+
+tune: setup netlist
+	signoff sim $(SWEEPS) tune_sweep --corner tt | grep -E '^tune_sweep '
+	$(PYTHON) scripts/tune_record.py build/signoff/tamedtank.sim.tune_sweep/spec/tune_sweep/tt runs/tune
+
+wakefull: setup netlist
+	signoff sim $(SWEEPS) wakefull --corner tt | grep -E '^wakefull '
+	$(PYTHON) scripts/wakefull_record.py build/signoff/tamedtank.sim.wakefull/spec/wakefull/tt runs/wakefull
+
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Pending:"; cat signoff/pending
+
+pex model datasheet:
+	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+envelope: oscillation growing from tank noise with the bias settled
+.param pdlevel=0 release=1 bit1=0 bit0=1 tune=0.9 kick=0
+.include bench/fixture.spice
+
+* Seeded noise kick across the tank, held for 20 ps a sample
+ikick xdut.tankp xdut.tankn dc 0 ac 1 trrandom(2 20p 0 {kick} 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Size the kick from the tank's own noise, referred to a current across it.
+* A sample-and-hold sequence of sigma s and period ts has a one-sided density of 2 s^2 ts.
+noise v(xdut.tankp, xdut.tankn) ikick lin 1 2.44g 2.44g
+setplot noise1
+let density = inoise_spectrum
+let sigma = density / sqrt(2 * 20e-12)
+let kick_na = sigma * 1e9
+echo "kick_na = $&kick_na"
+alterparam kick = $&sigma
+reset
+
+save v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
+tran 2p 150n 0 2p
+linearize v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
+wrdata envelope.txt v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
+.endc
+.end

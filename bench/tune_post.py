@@ -1,0 +1,36 @@
+"""Tuning coverage and least swing over the band codes."""
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+from measure import coverage_span, cycle_envelope, load_wrdata, worst, zero_crossing_frequency
+
+CODES = ["00", "01", "10", "11"]
+TUNES = ["0.2", "1.6"]
+WINDOW = (30e-9, 45e-9)
+
+run = os.environ.get("SIGNOFF_DIR", ".")
+bands = []
+swings = []
+for code in CODES:
+    ends = []
+    for tune in TUNES:
+        wave = load_wrdata(os.path.join(run, f"tune-{code}-{tune}.txt"), ["v(outp)", "v(outn)"], min_rows=1000)
+        t = wave["time"]
+        diff = wave["v(outp)"] - wave["v(outn)"]
+        freq = zero_crossing_frequency(t, diff, *WINDOW) / 1e9
+        inside = t >= WINDOW[0]
+        _, swing = cycle_envelope(t[inside], diff[inside])
+        if len(swing) < 10:
+            sys.exit(f"tune: code {code} at vtune {tune} has fewer than 10 cycles")
+        swing_mvpp = 1e3 * swing.mean()
+        print(f"freq_{code}_{tune.replace('.', 'p')}_ghz = {freq:.5f}")
+        print(f"swing_{code}_{tune.replace('.', 'p')}_mvpp = {swing_mvpp:.1f}")
+        ends.append(freq)
+        swings.append(swing_mvpp)
+    bands.append(tuple(ends))
+
+low, high = coverage_span(bands)
+print(f"cover_low_ghz = {low:.5f}")
+print(f"cover_high_ghz = {high:.5f}")
+print(f"swing_min_mvpp = {worst(swings, 'min'):.1f}")

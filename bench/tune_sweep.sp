@@ -1,0 +1,26 @@
+tune_sweep: frequency and swing over vtune on each band code
+.param pdlevel=0 release=1 bit1=0 bit0=0 tune=0.2
+.include bench/fixture.spice
+
+.ic v(xdut.tankp)={vdd+0.2} v(xdut.tankn)={vdd-0.2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+foreach bit1 0 1
+  foreach bit0 0 1
+    foreach tune 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6
+      alterparam bit1 = $bit1
+      alterparam bit0 = $bit0
+      alterparam tune = $tune
+      reset
+      tran 2p 45n 25n 2p
+      linearize v(outp) v(outn)
+      wrdata sweep-{$bit1}{$bit0}-{$tune}.txt v(outp) v(outn)
+      destroy all
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,25 @@
+"""Waveform measurements for the tamedtank VCO benches."""
+from measure.common import MeasureError
+from measure.coverage import coverage_span
+from measure.divider import refer_through_divider
+from measure.envelope import cycle_envelope, reached, settling_time_db
+from measure.fom import figure_of_merit
+from measure.freq import crossings, zero_crossing_frequency
+from measure.settle import settling_time_pct
+from measure.waveform import load_wrdata
+from measure.worst import worst
+
+__all__ = [
+    "MeasureError",
+    "coverage_span",
+    "crossings",
+    "cycle_envelope",
+    "figure_of_merit",
+    "load_wrdata",
+    "reached",
+    "refer_through_divider",
+    "settling_time_db",
+    "settling_time_pct",
+    "worst",
+    "zero_crossing_frequency",
+]
