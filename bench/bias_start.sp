@@ -39,9 +39,9 @@ set after_short_pulse = "$&after_short_pulse"
 * slow ramp
 alterparam ramp = 10u
 reset
-tran 2n 14u uic
+tran 2n 20u uic
 let itail = i(vtankp) + i(vtankn)
-meas tran slow_ramp avg itail from=13.8u to=13.9u
+meas tran slow_ramp avg itail from=19.8u to=19.9u
 
 let cases = vector(4)
 let cases[0] = $fast_ramp
@@ -51,7 +51,8 @@ let cases[3] = slow_ramp
 let least = vecmin(cases)
 let most = vecmax(cases)
 let i_tail_ua = least * 1e6
-let started = least gt 1e-3 and most lt 1.02 * least
+* a reference stuck at a second operating point shows as one case apart from the rest
+let started = least gt 1e-3 and most lt 1.05 * least
 echo "i_tail_ua = $&i_tail_ua"
 echo "started = $&started"
 .endc

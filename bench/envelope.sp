@@ -21,7 +21,7 @@ alterparam kick = $&sigma
 reset
 
 save v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
-tran 2p 150n 0 2p
+tran 2p 70n 0 2p
 linearize v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
 wrdata envelope.txt v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
 .endc

@@ -14,8 +14,8 @@ def envelope_figures(run):
     wave = load_wrdata(os.path.join(run, "envelope.txt"), names, min_rows=1000)
     t = wave["time"]
     t_cycle, swing = cycle_envelope(t, wave["v(outp)"] - wave["v(outn)"])
-    _, tank = cycle_envelope(t, wave["v(xdut.tankp)"] - wave["v(xdut.tankn)"])
-    final_tank = tank[t_cycle >= t_cycle[-1] - 20e-9].mean() if len(tank) else 0.0
+    t_tank, tank = cycle_envelope(t, wave["v(xdut.tankp)"] - wave["v(xdut.tankn)"])
+    final_tank = tank[t_tank >= t_tank[-1] - 20e-9].mean() if len(tank) else 0.0
 
     figures = {"reached": reached(t_cycle, swing, LEAST_SWING), "tank_vpk": final_tank / 2}
     if figures["reached"]:

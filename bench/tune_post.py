@@ -7,7 +7,7 @@ from measure import coverage_span, cycle_envelope, load_wrdata, worst, zero_cros
 
 CODES = ["00", "01", "10", "11"]
 TUNES = ["0.2", "1.6"]
-WINDOW = (30e-9, 45e-9)
+WINDOW = (20e-9, 35e-9)
 
 run = os.environ.get("SIGNOFF_DIR", ".")
 bands = []

@@ -1,0 +1,161 @@
+bias operating point with stand-in loads
+
+xdut vdd vss pdl iref casc vbf idly vsd vbank vocm bias
+
+* supplies
+vdd vdd 0 pwl(0 0 100n {vdd})
+vss vss 0 0
+vpdl pdl 0 0
+vtank tank 0 {vdd}
+vfol fol 0 0.8
+vdly idly 0 0.9
+viref iref ref 0
+
+* core reference diode, tail and cascode
+xref ref ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
++ nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+xtail tn ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=100 ad=36.25 as=36.975 pd=308.0 ps=314.58
++ nrd=0.00116 nrs=0.00116 sa=0 sb=0 sd=0 mult=1 m=1
+xcasc tank casc tn vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29.0 as=30.45 pd=250.8 ps=262.32
++ nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* follower sinks
+xsinkp fol vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 pd=65.8 ps=70.68
++ nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
+xsinkn fol vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 pd=65.8 ps=70.68
++ nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
+
+* varactor bias decoupling in the core
+cvsd vsd vss 20p
+
+.control
+set num_threads=1
+save i(vdd) i(viref) i(vtank) i(vfol) i(vdly) v(ref) v(casc) v(vbf) v(vsd) v(vbank) v(vocm) v(tn)
+save @m.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm16.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm16.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm18.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8[vdsat]
+tran 5n 20u
+
+meas tran ibias avg i(vdd) from=18u to=20u
+meas tran iref avg i(viref) from=18u to=20u
+meas tran itank avg i(vtank) from=18u to=20u
+meas tran ifol avg i(vfol) from=18u to=20u
+meas tran idly avg i(vdly) from=18u to=20u
+meas tran vrefd avg v(ref) from=18u to=20u
+meas tran vcasc avg v(casc) from=18u to=20u
+meas tran vvbf avg v(vbf) from=18u to=20u
+meas tran vvsd avg v(vsd) from=18u to=20u
+meas tran vvbank avg v(vbank) from=18u to=20u
+meas tran vvocm avg v(vocm) from=18u to=20u
+meas tran vtn avg v(tn) from=18u to=20u
+
+let tail_margin_mv = 1000 * (vtn - @m.xtail.msky130_fd_pr__nfet_01v8[vdsat][length(v(tn)) - 1])
+
+* least Vds - Vdsat at the end, over devices that carry bias current
+let hmin = 10
+set worst = none
+let h = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm1
+end
+let h = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm2
+end
+let h = abs(@m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm14
+end
+let h = abs(@m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm15
+end
+let h = abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm17
+end
+let h = abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm19
+end
+let h = abs(@m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm20
+end
+let h = abs(@m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm21
+end
+let h = abs(@m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm22
+end
+let h = abs(@m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm23
+end
+let h = abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm3
+end
+let h = abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm4
+end
+let h = abs(@m.xdut.xm16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm16.msky130_fd_pr__nfet_01v8[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm16
+end
+let h = abs(@m.xdut.xm18.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm18.msky130_fd_pr__nfet_01v8[vdsat])
+if h[length(h) - 1] < hmin
+  let hmin = h[length(h) - 1]
+  set worst = xm18
+end
+
+let ibias_ua = -1e6 * ibias
+let iref_ua = 1e6 * iref
+let itail_ma = -1e3 * itank
+let ibf_ua = -0.5e6 * ifol
+let idly_ua = 1e6 * idly
+let headroom_min_mv = 1000 * hmin
+echo "ibias_ua = $&ibias_ua"
+echo "iref_ua = $&iref_ua"
+echo "itail_ma = $&itail_ma"
+echo "ibf_ua = $&ibf_ua"
+echo "idly_ua = $&idly_ua"
+echo "vref_v = $&vrefd"
+echo "casc_v = $&vcasc"
+echo "vbf_v = $&vvbf"
+echo "vsd_v = $&vvsd"
+echo "vbank_v = $&vvbank"
+echo "vocm_v = $&vvocm"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "headroom_min_mv = $&headroom_min_mv"
+echo "least headroom in $worst"
+.endc
+.end
