@@ -17,7 +17,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist typ wake tune wakefull test pytest signoff pex model datasheet clean
+.PHONY: all setup netlist typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
 
 all: netlist
 
@@ -51,6 +51,9 @@ tune: setup netlist
 wakefull: setup netlist
 	signoff sim $(SWEEPS) wakefull --corner tt | grep -E '^wakefull '
 	$(PYTHON) scripts/wakefull_record.py build/signoff/tamedtank.sim.wakefull/spec/wakefull/tt runs/wakefull
+
+pulses: setup netlist
+	$(PYTHON) scripts/pulses_record.py runs/pulses.md
 
 test: pytest signoff
 

@@ -15,7 +15,7 @@ foreach bit1 0 1
       alterparam bit0 = $bit0
       alterparam tune = $tune
       reset
-      tran 2p 45n 25n 2p
+      tran 4p 35n 15n 4p
       linearize v(outp) v(outn)
       wrdata sweep-{$bit1}{$bit0}-{$tune}.txt v(outp) v(outn)
       destroy all

@@ -11,7 +11,7 @@ from measure import cycle_envelope, load_wrdata, zero_crossing_frequency
 
 CODES = ["00", "01", "10", "11"]
 TUNES = ["0.2", "0.4", "0.6", "0.8", "1.0", "1.2", "1.4", "1.6"]
-WINDOW = (30e-9, 45e-9)
+WINDOW = (20e-9, 35e-9)
 
 run, out = sys.argv[1], sys.argv[2]
 rows = []

@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 680 250 0 0 {name=l75 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l76 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {cascode replica, 10 uA/um against 15} 630 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 450 0 0 {name=R2 W=1 L=90 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 450 0 0 {name=R2 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 420 0 1 {name=l78 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 720 480 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 700 450 0 0 {name=l80 sig_type=std_logic lab=vss}
@@ -146,17 +146,21 @@ C {devices/lab_pin.sym} 980 30 0 0 {name=l82 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l83 sig_type=std_logic lab=idly}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {2 uA, 10 um2 of gate} 930 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 30 0 0 {name=M20 L=2 W=50 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 30 0 0 {name=M20 L=2 W=12.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l86 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l87 sig_type=std_logic lab=vsd}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {20 uA, 4 units, so vsd settles fast} 1230 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 250 0 0 {name=R3 W=1 L=39.5 model=res_high_po spiceprefix=X mult=1}
+T {5 uA, 1 unit} 1230 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 250 0 0 {name=R3 W=1 L=158 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 220 0 1 {name=l89 sig_type=std_logic lab=vsd}
 C {devices/lab_pin.sym} 1320 280 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {0.3 V, 12.8 k against the core's 20 pF} 1250 295 0 0 0.2 0.2 {}
+T {0.3 V} 1250 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 450 0 0 {name=C3 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 420 0 1 {name=l92 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 1320 480 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {with the core's 10 pF, 10 nV/rtHz at 1 MHz} 1250 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 30 0 0 {name=M21 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l95 sig_type=std_logic lab=vpb}
