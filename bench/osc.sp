@@ -4,6 +4,8 @@ osc: tamedtank running at band 01, vtune 0.9 V
 
 * Pre-charge the tank so that the run starts near full swing
 .ic v(xdut.tankp)={vdd+0.2} v(xdut.tankn)={vdd-0.2}
+* and the varactor gates with the charge that the tank's swing leaves on their coupling capacitors
+.ic v(xdut.xvco.xcore.varp)={tune+0.15} v(xdut.xvco.xcore.varn)={tune-0.15}
 
 .control
 save v(outp) v(outn) i(vdd) v(xdiv.tail) @m.xdiv.xm3.msky130_fd_pr__nfet_01v8[vdsat]

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from measure import coverage_span, cycle_envelope, load_wrdata, worst, zero_crossing_frequency
+from measure import coverage_span, steady_oscillation, worst
 
 CODES = ["00", "01", "10", "11"]
 TUNES = ["0.2", "1.6"]
@@ -15,15 +15,9 @@ swings = []
 for code in CODES:
     ends = []
     for tune in TUNES:
-        wave = load_wrdata(os.path.join(run, f"tune-{code}-{tune}.txt"), ["v(outp)", "v(outn)"], min_rows=1000)
-        t = wave["time"]
-        diff = wave["v(outp)"] - wave["v(outn)"]
-        freq = zero_crossing_frequency(t, diff, *WINDOW) / 1e9
-        inside = t >= WINDOW[0]
-        _, swing = cycle_envelope(t[inside], diff[inside])
-        if len(swing) < 10:
-            sys.exit(f"tune: code {code} at vtune {tune} has fewer than 10 cycles")
-        swing_mvpp = 1e3 * swing.mean()
+        freq, swing = steady_oscillation(os.path.join(run, f"tune-{code}-{tune}.txt"), WINDOW)
+        freq /= 1e9
+        swing_mvpp = 1e3 * swing
         print(f"freq_{code}_{tune.replace('.', 'p')}_ghz = {freq:.5f}")
         print(f"swing_{code}_{tune.replace('.', 'p')}_mvpp = {swing_mvpp:.1f}")
         ends.append(freq)

@@ -3,6 +3,8 @@ tune_sweep: frequency and swing over vtune on each band code
 .include bench/fixture.spice
 
 .ic v(xdut.tankp)={vdd+0.2} v(xdut.tankn)={vdd-0.2}
+* and the varactor gates with the charge that the tank's swing leaves on their coupling capacitors
+.ic v(xdut.xvco.xcore.varp)={tune+0.15} v(xdut.xvco.xcore.varn)={tune-0.15}
 
 .control
 set wr_singlescale

@@ -7,6 +7,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.xvco.gate) i(vdd)
 tran 10p 5u 0 10p
+meas tran outp_final_vpp pp v(outp) from=4.9u to=5u
 linearize v(outp) v(outn) v(xdut.xvco.gate) i(vdd)
 wrdata wakefull.txt v(outp) v(outn) v(xdut.xvco.gate) i(vdd)
 .endc

@@ -4,6 +4,7 @@ from measure.coverage import coverage_span
 from measure.divider import refer_through_divider
 from measure.envelope import cycle_envelope, reached, settling_time_db
 from measure.fom import figure_of_merit
+from measure.oscillation import steady_oscillation
 from measure.freq import crossings, zero_crossing_frequency
 from measure.settle import settling_time_pct
 from measure.waveform import load_wrdata
@@ -20,6 +21,7 @@ __all__ = [
     "refer_through_divider",
     "settling_time_db",
     "settling_time_pct",
+    "steady_oscillation",
     "worst",
     "zero_crossing_frequency",
 ]

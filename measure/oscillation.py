@@ -1,0 +1,18 @@
+"""Frequency and swing of a steady differential oscillation from a wrdata record."""
+from measure.common import MeasureError
+from measure.envelope import cycle_envelope
+from measure.freq import zero_crossing_frequency
+from measure.waveform import load_wrdata
+
+
+def steady_oscillation(path, window, positive="v(outp)", negative="v(outn)", least_cycles=10):
+    """(frequency in Hz, mean peak-to-peak swing in V) of positive - negative inside window."""
+    wave = load_wrdata(path, [positive, negative], min_rows=100)
+    t = wave["time"]
+    diff = wave[positive] - wave[negative]
+    inside = (t >= window[0]) & (t <= window[1])
+
+    _, swing = cycle_envelope(t[inside], diff[inside])
+    if len(swing) < least_cycles:
+        raise MeasureError(f"{path}: {len(swing)} whole cycles in the window, need {least_cycles}")
+    return zero_crossing_frequency(t, diff, *window), swing.mean()

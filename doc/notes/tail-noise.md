@@ -1,0 +1,25 @@
+# Tail current noise at 1 MHz
+
+The tail_noise bench holds the tank on vdd through one meter and runs .noise with the meter's current as the output, so it gives the tail current noise at 1 MHz with every contributor. Rf and Cf of the tail filter do their job. The filter (almost all of it Rf) contributes 43 pA/rtHz at tt, and the reference diode M5 and M6 14 pA/rtHz. The total is still 155 to 230 pA/rtHz over the corners, well above the 100 to 120 pA/rtHz behind the design review's estimate of -119.5 dBc/Hz (R8).
+
+| Corner | Total | Tail M4 | Filter | Reference | Bias | casc noise |
+|---|---|---|---|---|---|---|
+| tt | 198 | 105 | 43 | 14 | 162 | 229 nV/rtHz |
+| ss_hot | 179 | 97 | 35 | 10 | 146 | 226 nV/rtHz |
+| ss_cold | 230 | 111 | 54 | 21 | 193 | 207 nV/rtHz |
+| ff_hot | 220 | 118 | 58 | 19 | 175 | 227 nV/rtHz |
+| ff_cold | 155 | 101 | 33 | 11 | 112 | 217 nV/rtHz |
+
+Currents are in pA/rtHz at 1 MHz, band 01, vtune 0.9 V.
+
+## Cause
+
+The bias's contribution comes through the cascode gate, not through the mirror. casc is a diode (M18 on R2) fed by M17 from vpb, so it carries the beta multiplier's noise, and nothing filters it. The tail device M4 runs 183 mV above its Vdsat (Vds 0.37 V at tt), so its gds is 0.71 mS and the tail current follows casc at about 0.7 mA/V. With 230 nV/rtHz on casc that is about 160 pA/rtHz, which is the bias column above.
+
+Scaled from the design review's figure (110 pA/rtHz for about -119.5 dBc/Hz), 200 pA/rtHz is about -114 dBc/Hz at 1 MHz from the tail alone. This is an estimate.
+
+## Suggested fix
+
+Filter casc at the core: a series res_high_po of about 1 Mohm and a MIM of a few picofarads from the core's casc to vss. The cascode gate draws no current, so there is no DC drop, and 230 nV/rtHz falls to a few nV/rtHz at 1 MHz. casc moves the tail by only 0.7 mA/V, so a settling error of a few millivolts at the end of the wake window costs well under the 2 % of the wake row, but the RC should still sit behind the window's bypass. Raising casc further helps less, since the pair's source node sits at 0.95 V at tt and the cascode keeps only 0.47 V over its Vdsat.
+
+A row on `tail_noise.tail_noise_pa` of at most 120 pA/rtHz at every corner keeps the design review's budget. Without casc the total would be about 115 pA/rtHz at tt, set by M4 itself.
