@@ -1,6 +1,8 @@
 bias operating point with stand-in loads
 
-xdut vdd vss pdl iref casc vbf idly vsd vbank vocm bias
+* the follower gate's filter is a wire at DC, so vsd_gate is tied to vsd_reference
+xdut vdd vss pdl iref casc vbf idly vsd_reference vsd_reference vsd vbank vocm bias
+cgate vsd_reference vss 4p
 
 * supplies
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -26,7 +28,7 @@ xsinkn fol vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 
 + nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 
 * varactor bias decoupling in the core
-cvsd vsd vss 20p
+cvsd vsd vss 10p
 
 .control
 set num_threads=1

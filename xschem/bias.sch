@@ -8,12 +8,14 @@ C {devices/iopin.sym} -300 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -560 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -520 0 0 {name=p3 lab=pdl}
 C {devices/opin.sym} -300 -480 0 0 {name=p4 lab=iref}
-C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=casc}
+C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=casc_raw}
 C {devices/opin.sym} -300 -400 0 0 {name=p6 lab=vbf}
 C {devices/opin.sym} -300 -360 0 0 {name=p7 lab=idly}
-C {devices/opin.sym} -300 -320 0 0 {name=p8 lab=vsd}
-C {devices/opin.sym} -300 -280 0 0 {name=p9 lab=vbank}
-C {devices/opin.sym} -300 -240 0 0 {name=p10 lab=vocm}
+C {devices/opin.sym} -300 -320 0 0 {name=p8 lab=vsd_reference}
+C {devices/ipin.sym} -300 -280 0 0 {name=p9 lab=vsd_gate}
+C {devices/opin.sym} -300 -240 0 0 {name=p10 lab=vsd}
+C {devices/opin.sym} -300 -200 0 0 {name=p11 lab=vbank}
+C {devices/opin.sym} -300 -160 0 0 {name=p12 lab=vocm}
 T {beta multiplier} 0 -780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -650 0 0 {name=M1 L=2 W=12.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -680 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -93,7 +95,7 @@ C {devices/lab_pin.sym} 1620 -400 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l49 sig_type=std_logic lab=vss}
 T {vnb to vss} 1530 -385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -430 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -460 0 1 {name=l50 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} 1920 -460 0 1 {name=l50 sig_type=std_logic lab=casc_raw}
 C {devices/lab_pin.sym} 1880 -430 0 0 {name=l51 sig_type=std_logic lab=pdl}
 C {devices/lab_pin.sym} 1920 -400 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -430 0 1 {name=l53 sig_type=std_logic lab=vss}
@@ -123,19 +125,19 @@ C {devices/lab_pin.sym} 380 250 0 0 {name=l67 sig_type=std_logic lab=vbf}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {followers mirror 25 to 1} 330 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 30 0 0 {name=M17 L=2 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 30 0 0 {name=M17 L=2 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l71 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 720 60 0 1 {name=l72 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} 720 60 0 1 {name=l72 sig_type=std_logic lab=casc_raw}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {10 uA, 2 units} 630 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 220 0 1 {name=l74 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 680 250 0 0 {name=l75 sig_type=std_logic lab=casc}
+T {20 uA, 4 units: slews the casc filter} 630 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 220 0 1 {name=l74 sig_type=std_logic lab=casc_raw}
+C {devices/lab_pin.sym} 680 250 0 0 {name=l75 sig_type=std_logic lab=casc_raw}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l76 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {cascode replica, 10 uA/um against 15} 630 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 450 0 0 {name=R2 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 450 0 0 {name=R2 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 420 0 1 {name=l78 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 720 480 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 700 450 0 0 {name=l80 sig_type=std_logic lab=vss}
@@ -146,21 +148,17 @@ C {devices/lab_pin.sym} 980 30 0 0 {name=l82 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l83 sig_type=std_logic lab=idly}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {2 uA, 10 um2 of gate} 930 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 30 0 0 {name=M20 L=2 W=12.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 30 0 0 {name=M20 L=2 W=37.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l86 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1320 60 0 1 {name=l87 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 1320 60 0 1 {name=l87 sig_type=std_logic lab=vsd_reference}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {5 uA, 1 unit} 1230 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 250 0 0 {name=R3 W=1 L=158 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 220 0 1 {name=l89 sig_type=std_logic lab=vsd}
-C {devices/lab_pin.sym} 1320 280 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {15 uA, 3 units} 1230 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 250 0 0 {name=R3 W=1 L=28 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 220 0 1 {name=l89 sig_type=std_logic lab=replica_source}
+C {devices/lab_pin.sym} 1320 280 0 1 {name=l90 sig_type=std_logic lab=replica_tap}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {0.3 V} 1250 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 450 0 0 {name=C3 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 420 0 1 {name=l92 sig_type=std_logic lab=vsd}
-C {devices/lab_pin.sym} 1320 480 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {with the core's 10 pF, 10 nV/rtHz at 1 MHz} 1250 495 0 0 0.2 0.2 {}
+T {vsd = 15 uA x (R3 + R7)} 1250 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 30 0 0 {name=M21 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l95 sig_type=std_logic lab=vpb}
@@ -204,3 +202,32 @@ C {devices/lab_pin.sym} 2520 220 0 1 {name=l118 sig_type=std_logic lab=vbank}
 C {devices/lab_pin.sym} 2520 280 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 250 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {vdd / 2 at 1.7 uA, off with M24} 2450 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 450 0 0 {name=R7 W=1 L=28 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 420 0 1 {name=l121 sig_type=std_logic lab=replica_tap}
+C {devices/lab_pin.sym} 1320 480 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 450 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {as R3} 1250 495 0 0 0.2 0.2 {}
+T {varactor source} 0 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=M25 L=3 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 720 0 1 {name=l124 sig_type=std_logic lab=vsd_reference}
+C {devices/lab_pin.sym} 80 750 0 0 {name=l125 sig_type=std_logic lab=vsd_reference}
+C {devices/lab_pin.sym} 120 780 0 1 {name=l126 sig_type=std_logic lab=replica_source}
+C {devices/lab_pin.sym} 120 750 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {replica of M26 at its density} 30 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M26 L=3 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 720 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l129 sig_type=std_logic lab=vsd_gate}
+C {devices/lab_pin.sym} 420 780 0 1 {name=l130 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {follower, 60 uA: 1/gm near 600 ohm, 360 um2 for flicker} 330 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 750 0 0 {name=R8 W=2 L=28 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 720 0 1 {name=l132 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 720 780 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 750 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {sink, not a mirror: a quarter of R3 + R7} 650 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 720 0 1 {name=l135 sig_type=std_logic lab=vsd_reference}
+C {devices/lab_pin.sym} 980 750 0 0 {name=l136 sig_type=std_logic lab=pdl}
+C {devices/lab_pin.sym} 1020 780 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 750 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {vsd reference to vss} 930 795 0 0 0.2 0.2 {}

@@ -59,12 +59,12 @@ T {coupling keeps vdd off the varactor oxide} -40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 260 0 0 {name=C2 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l27 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 400 290 0 0 {name=l28 sig_type=std_logic lab=varn}
-C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=R1 W=0.35 L=18.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=R1 W=1 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l29 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l30 sig_type=std_logic lab=varp}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {20 k feed, pole near 2 MHz} 760 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=R2 W=0.35 L=18.4 model=res_high_po spiceprefix=X mult=1}
+T {2 k feed: pole near 20 MHz, noise well under that of 20 k} 760 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=R2 W=1 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l32 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l33 sig_type=std_logic lab=varn}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 sig_type=std_logic lab=vss}

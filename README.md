@@ -4,43 +4,63 @@ tamedtank is a 2.4 GHz LC voltage-controlled oscillator with its own bias, in SK
 
 An NMOS cross-coupled pair on a cascode tail mirror drives a 2 nH tank. Inversion-mode nfet_01v8 varactors behind MIM coupling capacitors tune it, and a two-bit MIM bank with NMOS switches picks the band. A weak-inversion beta multiplier biases everything, and source followers, AC-coupled to a common mode of about 1.25 V, drive the NMOS input pair of the next-stage divider.
 
-What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 1 Mohm, 10 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, about 0.1 mV on the tail gate.
+What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 10 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filters on the cascode gate and on the varactors' channel bias. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.2 mV on the tail gate at tt (filter_wake bench).
 
 ```
-               +-------------+  pdl   +-------------+ ref, casc, vsd, vbank +--------------+ tankp +----------+
-     pd ------>| tail_filter |------->|    bias     |---------------------->|   vco_core   |------>| follower |--> outp
-               | latch, Rf,  |<-idly--| beta mult., |                       | pair, tail,  |       +----------+
-               | Cf, bypass, |        | start-up    |--- vbf, vocm ---+     | varactors,   | tankn +----------+
-               | window      |--gate------------------------------------->| MIM bank     |------>| follower |--> outn
-               +-------------+                                         |   +--------------+       +----------+
-                                                                       +-> followers         |      |     |
-                                                                                            vtune   b1    b0
-     inductor: 2 nH, Q 12, between tankp and tankn with its centre tap on vdd, outside the drawn core
+                  casc_raw, vsd_reference
+            +-------------+ <------------- +-------------+
+   pd ----->| tail_filter |  pdl           |    bias     |--- vbf, vocm ----------------+
+            | latch, Rf,  |--------------->| beta mult., |                              |
+            | Cf, filters |<---- idly ---- | start-up,   |                              v
+            | and bypass, |-- vsd_gate --->| vsd follower|             tankp   +----------+
+            | window      |                +-------------+         +---------->| follower |--> outp
+            +-------------+                  | ref, vsd, vbank     |           +----------+
+                 | gate, casc                v                     |   tankn   +----------+
+                 +----------------------> +--------------+---------+---------->| follower |--> outn
+                                          |   vco_core   |                     +----------+
+                                          | pair, tail,  |
+                                          | varactors,   |<-- vtune, b1, b0
+                                          | MIM bank     |
+                                          +--------------+
+   inductor: 2 nH, Q 12, between tankp and tankn with its centre tap on vdd, outside the drawn core
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tamedtank.toml` on the schematics (no layout yet), over the five corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C). The worst corner is named.
+Every figure below comes from one `signoff run signoff/tamedtank.toml` of this revision, on the schematics (no layout yet), over the five corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C). The worst corner is named.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Lower end of tuning coverage | at most 2.380 GHz | 2.317 GHz | ff_hot | schematic |
-| Upper end of tuning coverage | at least 2.504 GHz | 2.542 GHz | ss_hot | schematic |
-| Divider-input swing, least over codes and vtune | at least 400 mVpp | 577 mVpp | ff_cold | schematic |
-| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.452 GHz | tt | schematic |
-| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 762 mVpp | ff_cold | schematic |
-| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.851 us | ss_cold | schematic |
+| Lower end of tuning coverage | at most 2.380 GHz | 2.323 GHz | ss_cold | schematic |
+| Upper end of tuning coverage | at least 2.504 GHz | 2.546 GHz | ff_cold | schematic |
+| Divider-input swing, least over codes and vtune | at least 400 mVpp | 550 mVpp | ff_cold | schematic |
+| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.462 GHz | tt | schematic |
+| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 715 mVpp | ff_cold | schematic |
+| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.927 us | ss_cold | schematic |
 | Start-up in each of 20 mismatch samples | every sample | 20 of 20 | ss_hot | schematic |
 | Reference start-up on supply ramps and pd pulses | starts | starts | every corner | schematic |
-| Supply current, running | at most 8 mA | 4.13 mA | tt | schematic |
-| Supply current, powered down | at most 2 uA | 0.12 uA | ff_hot | schematic |
+| Supply current, running | at most 8 mA | 4.24 mA | tt | schematic |
+| Supply current, powered down | at most 2 uA | 0.15 uA | ff_hot | schematic |
 | Phase noise at 1 MHz | at most -108 dBc/Hz | not built | | model |
 | Model against transistors | at most 1 % | not built | | model |
 | Band-search logic rows | | not built | | logic |
 
-Wake-up splits into 0.37 to 0.85 us of tail settling and 6 to 9 ns of envelope growth over the corners (wake bench in the same run). The core is not drawn yet, so the rows that the specification states on the extracted core are held on the schematic for now. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
+The project adds rows of its own from the design review, in the same run:
 
-Longer records that CI does not run are in `runs/`: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`) and the tail recovery after pd pulses (`make pulses`, `runs/pulses.md`).
+| Row | Limit | Result | Worst corner | Source |
+|---|---|---|---|---|
+| Divider tail Vds over Vdsat | at least 100 mV | 181 mV | ss_hot | schematic |
+| Bias devices' Vds over Vdsat | at least 100 mV | 147 mV | ss_hot | schematic |
+| Vgs, Vgd and Vds of tank-side devices (tt) | at most 1.95 V | 1.83 V | tt | schematic |
+| Any oxide or junction, body included | at most 1.95 V | 2.54 V, missed | ff_hot | schematic |
+| Start-up margin gm Rp / 2 | at least 2 | 2.47 | ss_hot | schematic |
+| Tail current noise at 1 MHz | at most 120 pA/rtHz | 122 pA/rtHz, missed | ff_hot | schematic |
+| Noise across the varactors at 1 MHz | at most 6 nV/rtHz | 10.8 nV/rtHz, missed | ss_hot | schematic |
+| Frequency settled after a 0.2 V vtune step (tt) | at most 1 us | 0.09 us | tt | schematic |
+
+Wake-up splits into 0.39 to 0.92 us of tail settling and 6 to 8 ns of envelope growth over the corners (wake bench in the same run). The core is not drawn yet, so the rows that the specification states on the extracted core are held on the schematic for now. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
+
+Longer records that CI does not run are in `runs/`: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`) the tail recovery after pd pulses (`make pulses`, `runs/pulses.md`), and the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`).
 
 ## Ports
 
@@ -56,9 +76,9 @@ Longer records that CI does not run are in `runs/`: the vtune sweep of every ban
 
 | Cell | Source | Contents |
 |---|---|---|
-| vco_core | `xschem/vco_core.sch` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors behind 2.9 pF MIM fed through 20 kohm, fixed MIM, two bank bits with switches and plate bias |
-| bias | `xschem/bias.sch` | weak-inversion beta multiplier on res_high_po, start-up, power-down, iref, casc, vbf, idly, vsd, vbank and vocm |
-| tail_filter | `xschem/tail_filter.sch` | power-down latch, Rf and Cf, bypass switch, window delay on a MIM capacitor, gate pull-down |
+| vco_core | `xschem/vco_core.sch` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors behind 2.9 pF MIM fed through 2 kohm, fixed MIM, two bank bits with switches and plate bias |
+| bias | `xschem/bias.sch` | weak-inversion beta multiplier on res_high_po, start-up, power-down, iref, raw casc, vbf, idly, the vsd follower and its reference, vbank and vocm |
+| tail_filter | `xschem/tail_filter.sch` | power-down latch, Rf and Cf, filters on casc and on the vsd follower's gate, their bypass switches, window delay on a MIM capacitor, gate pull-down |
 | follower | `xschem/follower.sch` | NMOS source follower with a 0.5 mA sink, MIM coupling and res_high_po bias to vocm (used twice) |
 | inductor | `spice/inductor.spice` | lumped 2 nH in two halves, series loss for Q 12 at 2.44 GHz |
 | vco | `spice/vco.spice` | core, bias, tail filter and followers; brings the tank out |

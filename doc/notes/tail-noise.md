@@ -23,3 +23,5 @@ Scaled from the design review's figure (110 pA/rtHz for about -119.5 dBc/Hz), 20
 Filter casc at the core: a series res_high_po of about 1 Mohm and a MIM of a few picofarads from the core's casc to vss. The cascode gate draws no current, so there is no DC drop, and 230 nV/rtHz falls to a few nV/rtHz at 1 MHz. casc moves the tail by only 0.7 mA/V, so a settling error of a few millivolts at the end of the wake window costs well under the 2 % of the wake row, but the RC should still sit behind the window's bypass. Raising casc further helps less, since the pair's source node sits at 0.95 V at tt and the cascode keeps only 0.47 V over its Vdsat.
 
 A row on `tail_noise.tail_noise_pa` of at most 120 pA/rtHz at every corner keeps the design review's budget. Without casc the total would be about 115 pA/rtHz at tt, set by M4 itself.
+
+casc is now filtered by 2 Mohm and 2.5 pF behind the wake window's bypass (see the note on casc filter slew), and Rf went from 1 to 4 Mohm (see the note on a larger Cf). The tail noise is 98.6 to 122.0 pA/rtHz over the corners (sign-off run, tail_noise bench), set by the tail device itself; only ff_hot is still over 120.

@@ -39,3 +39,9 @@ vsd sits behind about 50 kohm (R3) and 30 pF, a time constant of about 2 us, and
 - R1 and R2 at 20 kohm sit close to the worst value, 1/(2 pi f C) of about 38 kohm with the 4.2 pF on each varactor gate. About 2 kohm gives 5.7 nV/rtHz, moves the vtune pole from about 2 MHz to about 19 MHz, and loads the tank with about 8 kohm differential (3 % off Rp). 1 Mohm or more also gives about 5 nV/rtHz, but puts a pole near 40 kHz inside the synthesizer's loop.
 
 A row on `tail_noise.varactor_noise_nv` of at most 6 nV/rtHz keeps this contributor near -120 dBc/Hz at K of 250 MHz/V.
+
+## What was done
+
+vsd now comes from a low-impedance follower with a filtered gate (note on vsd settling), at 5.3 to 7 nV/rtHz.
+R1 and R2 went from 20 kohm to 2 kohm (W 1 um, L 5.5 um). Their part fell from 15.8 to 6.0 nV/rtHz at tt, the varactor total from 17.6 to 9.5 nV/rtHz, and the start-up margin from 2.54 to 2.47 at ss_hot (tank_ac bench), because the resistors now load the tank a little.
+The total is 8.0 to 10.8 nV/rtHz over the corners (sign-off run), still over the 6 nV/rtHz row.
