@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A short pd pulse drains the tail gate but leaves the window closed, so the tail recovers through Rf Cf in microseconds.
      - breaks wake for short pulses
      - Power-down latch pdl, set by pd and cleared only once the delay capacitor is below about 1 mV.
-     - make pulses (filter_wake bench, bias and filter with the core's tail devices): pulses from 0.3 ns to 1 us at tt, ss_cold and ff_cold; slowest recovery 0.87 us, against 1.2 us. Met.
+     - make pulses (filter_wake bench, bias and filter with the core's tail devices): pulses from 0.3 ns to 1 us at tt, ss_cold and ff_cold; slowest recovery 0.89 us, against 1.2 us. Met.
    * - R10
      - Mismatch in the window's current mirror shortens the window below the tail's settling.
      - wake fails in some samples
