@@ -38,7 +38,8 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 typ: setup netlist
-	signoff sim $(CONFIG) osc --corner tt | grep -E '^osc tt'
+	signoff sim $(CONFIG) osc --corner tt > build/typ.log || { cat build/typ.log; exit 1; }
+	cat build/signoff/tamedtank.sim.osc/spec/osc/tt/post.log
 
 wake: setup netlist
 	@test -n "$(WAKE_CORNER)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP); use tt 27, ss or ff at 85 or -40"; exit 2; }
