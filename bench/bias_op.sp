@@ -14,10 +14,10 @@ vdly idly 0 0.9
 viref iref ref 0
 
 * core reference diode, tail and cascode
-xref ref ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-+ nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
-xtail tn ref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=250 nf=100 ad=36.25 as=36.975 pd=308.0 ps=314.58
-+ nrd=0.00116 nrs=0.00116 sa=0 sb=0 sd=0 mult=1 m=1
+xref ref ref vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xtail tn ref vss vss sky130_fd_pr__nfet_01v8 L=1 W=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
++ nrd=0.00058 nrs=0.00058 sa=0 sb=0 sd=0 mult=1 m=1
 xcasc tank casc tn vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29.0 as=30.45 pd=250.8 ps=262.32
 + nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A strong-inversion reference spreads the tail with mobility and loses swing at ff_cold.
      - breaks swing at ff_cold
      - Weak-inversion beta multiplier, so the tail goes as T/R.
-     - bias_op at five corners: iref 22.3 uA (ff_cold) to 41.5 uA (ff_hot) against 30.3 uA at tt. tune row swing: 550 mVpp worst, ff_cold. Met.
+     - bias_op at five corners: iref 22.3 uA (ff_cold) to 41.5 uA (ff_hot) against 30.3 uA at tt. tune row swing: 560 mVpp worst, ff_cold. Met.
    * - R6
      - A pair wide enough for a large start-up margin pulls ff_cold below 2.504 GHz.
      - breaks tuning or start-up
      - Pair W 200 um; bank switches sized for Q near 25; bank and fixed MIM resized for margin at both cap corners.
-     - tune rows: 2.323 GHz low end (ss_cold) and 2.546 GHz high end (ff_cold). tank_ac bench, row startup_margin (gm Rp / 2 at least 2, every corner): 2.47 worst, ss_hot. Met.
+     - tune rows: 2.322 GHz low end (ss_cold) and 2.546 GHz high end (ss_hot). tank_ac bench, row startup_margin (gm Rp / 2 at least 2, every corner): 2.46 worst, ss_hot. Met.
    * - R7
      - A divider load powered from the IP's vdd is read as sleep current.
      - false sleep figure
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R8
      - Rf's noise, and any noise on the tail gate, reaches the tail at 1 MHz and converts to phase noise.
      - loses the stretch goal
-     - The dominant path turned out to be the cascode gate, whose noise moves the tail through the tail device's output conductance. casc is now filtered by 2 Mohm and 2.5 pF behind the wake window's bypass, and Rf is 4 Mohm.
-     - tail_noise bench, row tail_noise (at most 120 pA/rtHz): 98.6 to 122.0 over the corners, missed at ff_hot, where the tail device alone gives 117. Open and listed.
+     - The dominant path turned out to be the cascode gate, whose noise moves the tail through the tail device's output conductance, and then the tail device's own flicker noise. casc is now filtered by 2 Mohm and 2.5 pF behind the wake window's bypass, Rf is 4 Mohm with Cf 7 pF, and the tail device is W 500 um, L 1 um.
+     - tail_noise bench, row tail_noise (at most 120 pA/rtHz): 64 to 82 over the corners. Met.
    * - R9
      - A short pd pulse drains the tail gate but leaves the window closed, so the tail recovers through Rf Cf in microseconds.
      - breaks wake for short pulses
@@ -96,6 +96,6 @@ The runs above changed the plan in four places. Each change was worked through t
 - vocm is about 1.25 V rather than 1.1 V (R1).
 - The varactor feed is 2 kohm rather than 1 Mohm or more (S1), which costs about 3 % of the start-up margin.
 - vsd is driven by an NMOS follower of 60 uA whose gate sits behind 3 Mohm and 4 pF, and casc behind 2 Mohm and 2.5 pF. The wake window bypasses both resistors as it bypasses Rf, so bias and tail_filter have more ports: bias gives casc_raw and vsd_reference and takes vsd_gate; tail_filter takes casc_raw and vsd_reference and gives casc and vsd_gate.
-- Rf is 4 Mohm. The bias draws about 0.18 mA instead of 0.12 mA, and the supply current is 4.24 mA at tt against 8 mA.
+- Rf is 4 Mohm and Cf 7 pF, and the tail mirror has L 1 um (tail W 500 um, reference W 5 um). The bias draws about 0.18 mA instead of 0.12 mA, and the supply current is 4.24 mA at tt against 8 mA.
 
-Wake-up is now 0.40 to 0.93 us over the corners, against 0.37 to 0.85 us before the filters on casc and vsd.
+Wake-up is now 0.35 to 0.95 us over the corners, against 0.37 to 0.85 us before these changes.

@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 3120 270 0 1 {name=l148 sig_type=std_logic lab=rf3}
 C {devices/lab_pin.sym} 3120 330 0 1 {name=l149 sig_type=std_logic lab=rf4}
 C {devices/lab_pin.sym} 3100 300 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {as R1} 3050 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 300 0 0 {name=C3 model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 300 0 0 {name=C3 model=cap_mim_m3_1 W=59.2 L=59.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 270 0 1 {name=l151 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3320 330 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {Cf 10 pF} 3250 345 0 0 0.2 0.2 {}

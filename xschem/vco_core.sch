@@ -34,13 +34,13 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {tail cascode, 100 x M6} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.5 W=250 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=1 W=500 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {tail, 100 x M5 for 3 mA} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 100 x M5 for 3 mA; L 1 for low flicker at 1 MHz} 1160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=refmid}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=vss}

@@ -4,7 +4,7 @@ tamedtank is a 2.4 GHz LC voltage-controlled oscillator with its own bias, in SK
 
 An NMOS cross-coupled pair on a cascode tail mirror drives a 2 nH tank. Inversion-mode nfet_01v8 varactors behind MIM coupling capacitors tune it, and a two-bit MIM bank with NMOS switches picks the band. A weak-inversion beta multiplier biases everything, and source followers, AC-coupled to a common mode of about 1.25 V, drive the NMOS input pair of the next-stage divider.
 
-What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 10 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filters on the cascode gate and on the varactors' channel bias. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.2 mV on the tail gate at tt (filter_wake bench).
+What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 7 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filters on the cascode gate and on the varactors' channel bias. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.2 mV on the tail gate at tt (filter_wake bench).
 
 ```
                   casc_raw, vsd_reference
@@ -31,12 +31,12 @@ Every figure below comes from one `signoff run signoff/tamedtank.toml` of this r
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Lower end of tuning coverage | at most 2.380 GHz | 2.323 GHz | ss_cold | schematic |
-| Upper end of tuning coverage | at least 2.504 GHz | 2.546 GHz | ff_cold | schematic |
-| Divider-input swing, least over codes and vtune | at least 400 mVpp | 550 mVpp | ff_cold | schematic |
-| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.462 GHz | tt | schematic |
-| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 715 mVpp | ff_cold | schematic |
-| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.927 us | ss_cold | schematic |
+| Lower end of tuning coverage | at most 2.380 GHz | 2.322 GHz | ss_cold | schematic |
+| Upper end of tuning coverage | at least 2.504 GHz | 2.546 GHz | ss_hot | schematic |
+| Divider-input swing, least over codes and vtune | at least 400 mVpp | 560 mVpp | ff_cold | schematic |
+| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.461 GHz | tt | schematic |
+| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 728 mVpp | ff_cold | schematic |
+| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.953 us | ss_cold | schematic |
 | Start-up in each of 20 mismatch samples | every sample | 20 of 20 | ss_hot | schematic |
 | Reference start-up on supply ramps and pd pulses | starts | starts | every corner | schematic |
 | Supply current, running | at most 8 mA | 4.24 mA | tt | schematic |
@@ -53,12 +53,12 @@ The project adds rows of its own from the design review, in the same run:
 | Bias devices' Vds over Vdsat | at least 100 mV | 147 mV | ss_hot | schematic |
 | Vgs, Vgd and Vds of tank-side devices (tt) | at most 1.95 V | 1.83 V | tt | schematic |
 | Any oxide or junction, body included | at most 1.95 V | 2.54 V, missed | ff_hot | schematic |
-| Start-up margin gm Rp / 2 | at least 2 | 2.47 | ss_hot | schematic |
-| Tail current noise at 1 MHz | at most 120 pA/rtHz | 122 pA/rtHz, missed | ff_hot | schematic |
+| Start-up margin gm Rp / 2 | at least 2 | 2.46 | ss_hot | schematic |
+| Tail current noise at 1 MHz | at most 120 pA/rtHz | 82 pA/rtHz | ff_hot | schematic |
 | Noise across the varactors at 1 MHz | at most 6 nV/rtHz | 10.8 nV/rtHz, missed | ss_hot | schematic |
 | Frequency settled after a 0.2 V vtune step (tt) | at most 1 us | 0.09 us | tt | schematic |
 
-Wake-up splits into 0.39 to 0.92 us of tail settling and 6 to 8 ns of envelope growth over the corners (wake bench in the same run). The core is not drawn yet, so the rows that the specification states on the extracted core are held on the schematic for now. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
+Wake-up splits into 0.35 to 0.95 us of tail settling and 6 to 8 ns of envelope growth over the corners (wake bench in the same run). The core is not drawn yet, so the rows that the specification states on the extracted core are held on the schematic for now. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
 
 Longer records that CI does not run are in `runs/`: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`) the tail recovery after pd pulses (`make pulses`, `runs/pulses.md`), and the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`).
 

@@ -21,3 +21,5 @@ Each bench was run once at one corner with `signoff sim signoff/tamedtank.toml B
 The mismatch run of startup is the largest item, then tune, stress and wake.
 
 Two whole runs were timed with `time signoff run signoff/tamedtank.toml` before stress, tank_ac, tail_noise and vtune_step were added: 3 min 49 s of wall time (25 CPU-minutes) on 8 cores, and 11 min 16 s (22 CPU-minutes) under `taskset -c 0,1`, that is on 2 cores, while other simulations also ran on the machine. With the four benches added, the table above gives about 16 minutes on 2 cores, inside the 30 minutes aimed at.
+
+With every bench of the table in place, one whole `time signoff run signoff/tamedtank.toml` on 8 cores took 6 min 25 s of wall time and 35 CPU-minutes, while single simulations of make targets shared the machine.

@@ -10,3 +10,5 @@ The window charges Cf from ref, which is fed by 30 uA, so a larger Cf slews long
 Cf stays at 10 pF.
 
 At ff_hot M4 alone gives 117 pA/rtHz, so the 120 pA/rtHz budget cannot be met there by the bias or the filter; it needs a quieter tail device or less tail current at that corner.
+
+Once the tail device had four times the gate area (note on tail noise), Cf was lowered to 7 pF (C3, 59.2 um square). That kept wake-up at ss_cold at 0.95 us, and the tail noise at ff_hot fell to 82 pA/rtHz, because the quieter tail device left room for the filter's own part (35 pA/rtHz at ff_hot).

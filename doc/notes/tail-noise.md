@@ -25,3 +25,7 @@ Filter casc at the core: a series res_high_po of about 1 Mohm and a MIM of a few
 A row on `tail_noise.tail_noise_pa` of at most 120 pA/rtHz at every corner keeps the design review's budget. Without casc the total would be about 115 pA/rtHz at tt, set by M4 itself.
 
 casc is now filtered by 2 Mohm and 2.5 pF behind the wake window's bypass (see the note on casc filter slew), and Rf went from 1 to 4 Mohm (see the note on a larger Cf). The tail noise is 98.6 to 122.0 pA/rtHz over the corners (sign-off run, tail_noise bench), set by the tail device itself; only ff_hot is still over 120.
+
+A fourth attempt took the tail device itself. At 1 MHz its noise was mostly flicker, so M4 went from W 250 um, L 0.5 um to W 500 um, L 1 um (four times the gate area at the same W/L, so the same gm and Vdsat), and the reference M5 from W 2.5 um, L 0.5 um to W 5 um, L 1 um to keep the mirror matched.
+The larger gate slowed wake-up at ss_cold to 1.15 us, so Cf went from 10 to 7 pF at the same time, now that the filter has less noise to remove.
+The tail noise is 64 to 82 pA/rtHz over the corners, and wake-up is 0.35 to 0.95 us (sign-off run, tail_noise and wake benches); the row is met.
