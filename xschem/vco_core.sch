@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {pair: gm Rp/2 near 2 at 1.5 mA a side} -40 50 0 0 0.2 0.2 {}
+T {pair: gm Rp/2 of 2.5 or more at 1.5 mA a side} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=tankp}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 2020 260 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l43 sig_type=std_logic lab=vsd}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {vsd filter, keeps bias noise off the varactors} -40 570 0 0 0.2 0.2 {}
+T {vsd decoupling beside the varactors} -40 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C4 model=cap_mim_m3_1 W=18.43 L=18.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 490 0 0 {name=l45 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} 400 550 0 0 {name=l46 sig_type=std_logic lab=tankn}
