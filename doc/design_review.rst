@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A short pd pulse drains the tail gate but leaves the window closed, so the tail recovers through Rf Cf in microseconds.
      - breaks wake for short pulses
      - Power-down latch pdl, set by pd and cleared only once the delay capacitor is below about 1 mV.
-     - make pulses (filter_wake bench, bias and filter with the core's tail devices): pulses from 0.3 ns to 1 us at tt, ss_cold and ff_cold; slowest recovery 0.89 us, against 1.2 us. Met.
+     - make pulses (filter_wake bench, bias and filter with the core's tail devices): pulses from 0.3 ns to 1 us at tt, ss_cold and ff_cold; slowest recovery 0.94 us, against 1.2 us. Met.
    * - R10
      - Mismatch in the window's current mirror shortens the window below the tail's settling.
      - wake fails in some samples
      - idly mirror of 10 um^2 of gate; window 1.2 us at tt on a MIM delay capacitor.
-     - filter_wake over 20 mismatch samples each at ss_cold and ss_hot (sweeps configuration, signoff sim --samples 20): the window outlasts the tail's settling to 0.5 % by 0.22 us at least (ss_cold), and the tail is within 2 % by 0.97 us at most. Not yet a row; the gate error at release is not printed yet.
+     - filter_wake over 20 mismatch samples each at ss_cold and ss_hot (sweeps configuration, signoff sim --samples 20): the window outlasts the tail's settling to 0.5 % by 0.19 us at least (ss_cold), and the tail is within 2 % by 0.99 us at most. Not yet a row; the gate error at release is not printed yet.
    * - R11
      - The CI time on two cores exceeds 30 minutes.
      - CI too slow
