@@ -1,6 +1,6 @@
 # Device stress against the 1.95 V rule
 
-The plan allows 1.95 V across any oxide or junction of a tank-side device. The stress bench takes the largest instantaneous voltage between every pair of terminals of the pair, cascode, tail, varactors, bank switches and their plate inverters, followers and every MIM, at codes 00 and 11 and vtune 0.2 and 1.6 V. It splits the result three ways:
+The architecture (section Budgets, device stress) allows 1.95 V across any oxide or junction of a tank-side device. The stress bench takes the largest instantaneous voltage between every pair of terminals of the pair, cascode, tail, varactors, bank switches and their plate inverters, followers and every MIM, at codes 00 and 11 and vtune 0.2 and 1.6 V. It splits the result three ways:
 
 - `stress_kit_v`: gate to source, gate to drain, drain to source, and source to body, taking as the source whichever terminal is nearer the body potential. These are the quantities whose range the kit's SPICE models are stated for (VDS and VGS 0 to 1.95 V, VBS +0.3 to -1.95 V, in the SkyWater PDK documentation, device details, 1.8 V NMOS FET).
 - `stress_body_v`: gate to body and drain to body, which the kit does not bound on their own.
@@ -18,7 +18,7 @@ The plan allows 1.95 V across any oxide or junction of a tank-side device. The s
 
 The rule as written fails at every corner, by 0.33 V at tt and 0.62 V at ff_hot. The devices that set it are the pair (drain to body and gate to body) and the followers (gate to body). Their gates and drains sit on the tank, which is centred on vdd and peaks 0.48 V (tt) to 0.59 V (ff_hot, code 00) above it, while their bodies are at vss. The bank MIMs of an on bit see the same vdd plus swing, because their plates are held at vss.
 
-The plan's own budget already shows the conflict, since it books the tank at vdd + 0.48 V at ff_hot against a 1.95 V limit. At ff_hot and ff_cold the supply is 1.98 V, so any gate or drain at vdd exceeds 1.95 V before the tank adds anything. This is why `stress_kit_v` reaches 2.05 V there. It is set by the band-bit gates, which sit at vdd plus 50 to 70 mV of tank ripple that reaches them through the 1 kohm driver.
+The same budget already shows the conflict, since it books the tank at vdd + 0.48 V at ff_hot against a 1.95 V limit. At ff_hot and ff_cold the supply is 1.98 V, so any gate or drain at vdd exceeds 1.95 V before the tank adds anything. This is why `stress_kit_v` reaches 2.05 V there. It is set by the band-bit gates, which sit at vdd plus 50 to 70 mV of tank ripple that reaches them through the 1 kohm driver.
 
 The devices that the design review (R2) worried about do hold. The varactor gate-to-channel voltage peaks at 1.58 V (ff_hot, vtune 1.6 V), and no off bank switch sees more than the supply.
 
