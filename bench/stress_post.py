@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from measure import cycle_envelope, load_wrdata
+from measure.stress import junction_peaks, peak_across
 
 CODES = ["00", "11"]
 TUNES = ["0.2", "1.6"]
@@ -72,17 +73,12 @@ def voltage(wave, node):
 
 
 def peak(wave, kind, a, b):
-    """Largest magnitude of v(a) - v(b); a is (drain, source) for the junction kinds.
-
-    The junction kinds take, at each instant, the terminal nearer the body potential as the
-    source (as the kit's VBS does, for either polarity) and the other as the drain.
-    """
+    """Largest magnitude of v(a) - v(b); a is (drain, source) for the junction kinds."""
     vb = voltage(wave, b)
     if kind in ("source-body", "drain-body"):
-        junctions = np.abs([voltage(wave, a[0]) - vb, voltage(wave, a[1]) - vb])
-        pick = np.min if kind == "source-body" else np.max
-        return float(np.max(pick(junctions, axis=0)))
-    return float(np.max(np.abs(voltage(wave, a) - vb)))
+        source_body, drain_body = junction_peaks(voltage(wave, a[0]), voltage(wave, a[1]), vb)
+        return source_body if kind == "source-body" else drain_body
+    return peak_across(voltage(wave, a), vb)
 
 
 def group(kind):

@@ -4,6 +4,7 @@ from measure.coverage import coverage_span
 from measure.divider import refer_through_divider
 from measure.envelope import cycle_envelope, reached, settling_time_db
 from measure.fom import figure_of_merit
+from measure.noise import grouped, read_noise
 from measure.oscillation import steady_oscillation
 from measure.freq import crossings, zero_crossing_frequency
 from measure.settle import settling_time_pct
@@ -16,7 +17,9 @@ __all__ = [
     "crossings",
     "cycle_envelope",
     "figure_of_merit",
+    "grouped",
     "load_wrdata",
+    "read_noise",
     "reached",
     "refer_through_divider",
     "settling_time_db",

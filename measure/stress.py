@@ -1,0 +1,27 @@
+"""Peak voltage across a pair of device terminals over a transient."""
+import numpy as np
+
+from measure.common import MeasureError
+
+
+def peak_across(a, b):
+    """Largest magnitude of a - b over the record."""
+    a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
+    if a.shape != b.shape or a.size == 0:
+        raise MeasureError("peak_across needs two records of one length")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasureError("peak_across: record is not finite")
+    return float(np.max(np.abs(a - b)))
+
+
+def junction_peaks(first, second, body):
+    """(source-body, drain-body) peaks of a MOS whose two diffusions swap roles.
+
+    At each instant the diffusion nearer the body potential counts as the source, as the
+    kit's VBS does for either polarity, and the other as the drain.
+    """
+    first, second, body = (np.asarray(x, dtype=float) for x in (first, second, body))
+    if not (first.shape == second.shape == body.shape) or first.size == 0:
+        raise MeasureError("junction_peaks needs three records of one length")
+    junctions = np.abs([first - body, second - body])
+    return float(np.max(junctions.min(axis=0))), float(np.max(junctions.max(axis=0)))
