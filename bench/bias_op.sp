@@ -1,8 +1,6 @@
 bias operating point with stand-in loads
 
-* the follower gate's filter is a wire at DC, so vsd_gate is tied to vsd_reference
-xdut vdd vss pdl iref casc vbf idly vsd_reference vsd_reference vsd vbank vocm bias
-cgate vsd_reference vss 4p
+xdut vdd vss pdl iref casc vbf idly vbank vocm bias
 
 * supplies
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -27,12 +25,9 @@ xsinkp fol vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 
 xsinkn fol vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 pd=65.8 ps=70.68
 + nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 
-* varactor bias decoupling in the core
-cvsd vsd vss 10p
-
 .control
 set num_threads=1
-save i(vdd) i(viref) i(vtank) i(vfol) i(vdly) v(ref) v(casc) v(vbf) v(vsd) v(vbank) v(vocm) v(tn)
+save i(vdd) i(viref) i(vtank) i(vfol) i(vdly) v(ref) v(casc) v(vbf) v(vbank) v(vocm) v(tn)
 save @m.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -40,7 +35,6 @@ save @m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm14.msky130_fd_pr__
 save @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -58,7 +52,6 @@ meas tran idly avg i(vdly) from=18u to=20u
 meas tran vrefd avg v(ref) from=18u to=20u
 meas tran vcasc avg v(casc) from=18u to=20u
 meas tran vvbf avg v(vbf) from=18u to=20u
-meas tran vvsd avg v(vsd) from=18u to=20u
 meas tran vvbank avg v(vbank) from=18u to=20u
 meas tran vvocm avg v(vocm) from=18u to=20u
 meas tran vtn avg v(tn) from=18u to=20u
@@ -97,11 +90,6 @@ let h = abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm19.m
 if h[length(h) - 1] < hmin
   let hmin = h[length(h) - 1]
   set worst = xm19
-end
-let h = abs(@m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm20
 end
 let h = abs(@m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if h[length(h) - 1] < hmin
@@ -153,7 +141,6 @@ echo "idly_ua = $&idly_ua"
 echo "vref_v = $&vrefd"
 echo "casc_v = $&vcasc"
 echo "vbf_v = $&vvbf"
-echo "vsd_v = $&vvsd"
 echo "vbank_v = $&vvbank"
 echo "vocm_v = $&vvocm"
 echo "tail_margin_mv = $&tail_margin_mv"

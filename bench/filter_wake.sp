@@ -6,8 +6,8 @@ tail settling after power-down, through the filter bypass
 .param pw = {max(pulse, 1n)}
 .param ph = {pulse > 0 ? vdd : 0}
 
-xbias vdd vss pdl ref casc_raw vbf idly vsd_reference vsd_gate vsd vbank vocm bias
-xfilt vdd vss pd pdl ref gate idly casc_raw casc vsd_reference vsd_gate tail_filter
+xbias vdd vss pdl ref casc_raw vbf idly vbank vocm bias
+xfilt vdd vss pd pdl ref gate idly casc_raw casc tail_filter
 
 * supplies and pd driver
 vdd vdd 0 {vdd}
@@ -27,12 +27,11 @@ xcasc tank casc tn vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29.0 as=30.
 cwref ref vss 20f
 cwgate gate vss 20f
 
-* follower sinks and varactor bias decoupling
+* follower sinks
 xsinkp vdd vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 pd=65.8 ps=70.68
 + nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 xsinkn vdd vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 pd=65.8 ps=70.68
 + nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
-cvsd vsd vss 10p
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ stress: largest oxide and junction voltage on the tank-side devices while runnin
 set wr_singlescale
 set wr_vecnames
 set nodes = ( vdd vtune b0 b1 outp outn xdut.tankp xdut.tankn )
-set nodes = ( $nodes xdut.xvco.casc xdut.xvco.gate xdut.xvco.vsd xdut.xvco.vbank xdut.xvco.vbf )
+set nodes = ( $nodes xdut.xvco.casc xdut.xvco.gate xdut.xvco.vbank xdut.xvco.vbf )
 set nodes = ( $nodes xdut.xvco.xcore.tail xdut.xvco.xcore.mid xdut.xvco.xcore.varp xdut.xvco.xcore.varn )
 set nodes = ( $nodes xdut.xvco.xcore.plate0p xdut.xvco.xcore.plate0n )
 set nodes = ( $nodes xdut.xvco.xcore.plate1p xdut.xvco.xcore.plate1n )

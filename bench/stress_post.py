@@ -23,8 +23,8 @@ MOS = {
     "pair m2": ("xdut.tankn", "xdut.tankp", CORE + "tail", GROUND),
     "cascode m3": (CORE + "tail", "xdut.xvco.casc", CORE + "mid", GROUND),
     "tail m4": (CORE + "mid", "xdut.xvco.gate", GROUND, GROUND),
-    "varactor m7": ("xdut.xvco.vsd", CORE + "varp", "xdut.xvco.vsd", GROUND),
-    "varactor m8": ("xdut.xvco.vsd", CORE + "varn", "xdut.xvco.vsd", GROUND),
+    "varactor m7": (GROUND, CORE + "varp", GROUND, GROUND),
+    "varactor m8": (GROUND, CORE + "varn", GROUND, GROUND),
     "switch m9a": (CORE + "plate0p", "b0", CORE + "plate0n", GROUND),
     "switch m10a": (CORE + "plate1p", "b1", CORE + "plate1n", GROUND),
     "plate pull-up m11b": (CORE + "pbias0", "b0", "xdut.xvco.vbank", "vdd"),
@@ -41,7 +41,6 @@ MOS = {
 MIM = {
     "varactor coupling c1": ("xdut.tankp", CORE + "varp"),
     "varactor coupling c2": ("xdut.tankn", CORE + "varn"),
-    "vsd decoupling c3": ("xdut.xvco.vsd", GROUND),
     "fixed c4 and c5": ("xdut.tankp", "xdut.tankn"),
     "bank c6a": ("xdut.tankp", CORE + "plate0p"),
     "bank c6b": ("xdut.tankn", CORE + "plate0n"),

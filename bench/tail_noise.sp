@@ -1,4 +1,4 @@
-tail_noise: tail current noise and varactor feed noise at 1 MHz, awake
+tail_noise: tail current noise and varactor gate noise at 1 MHz, awake
 .include spice/vco.spice
 .include bench/divider.spice
 
@@ -37,16 +37,8 @@ noise v(xdut.casc) vtune lin 1 1meg 1meg 1
 print all > noise-casc.txt
 destroy all
 
-* The varactor follows its gate-to-channel voltage, so vsd counts as much as varp
-noise v(xdut.xcore.varp, xdut.vsd) vtune lin 1 1meg 1meg 1
-print all > noise-varactor.txt
-destroy all
-
+* The varactor channel is on vss, so its gate voltage alone tunes it
 noise v(xdut.xcore.varp) vtune lin 1 1meg 1meg 1
-print all > noise-varp.txt
-destroy all
-
-noise v(xdut.vsd) vtune lin 1 1meg 1meg 1
-print all > noise-vsd.txt
+print all > noise-varactor.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Tail current and varactor feed noise at 1 MHz, by contributor."""
+"""Tail current and varactor gate noise at 1 MHz, by contributor."""
 import os
 import sys
 
@@ -15,7 +15,6 @@ TAIL_GROUPS = [
 ]
 FEED_GROUPS = [
     ("resistor", r"xdut\.xcore\.xr[12]\."),
-    ("bias", r"xdut\.xbias\."),
     ("varactor", r"xdut\.xcore\.xm[78]\."),
     ("vtune", r"^rtune$"),
 ]
@@ -37,9 +36,3 @@ total, devices = read_noise(os.path.join(run, "noise-varactor.txt"))
 print(f"varactor_noise_nv = {1e9 * total:.2f}")
 for name, value in grouped(devices, FEED_GROUPS).items():
     print(f"varactor_noise_{name}_nv = {1e9 * value:.2f}")
-
-total, _ = read_noise(os.path.join(run, "noise-varp.txt"))
-print(f"varp_noise_nv = {1e9 * total:.2f}")
-
-total, _ = read_noise(os.path.join(run, "noise-vsd.txt"))
-print(f"vsd_noise_nv = {1e9 * total:.2f}")

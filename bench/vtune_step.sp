@@ -33,7 +33,7 @@ set wr_vecnames
 save v(outp) v(outn)
 
 * A 5 ps step keeps 80 points a cycle. The record covers the R1 and R2 time constant;
-* a slower tail, such as vsd's, makes the post script fail rather than report short
+* a slower tail makes the post script fail rather than report short
 tran 5p 0.9u 20n 5p
 wrdata vtune_step.txt v(outp) v(outn)
 .endc

@@ -11,9 +11,6 @@ C {devices/opin.sym} -300 -480 0 0 {name=p4 lab=iref}
 C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=casc_raw}
 C {devices/opin.sym} -300 -400 0 0 {name=p6 lab=vbf}
 C {devices/opin.sym} -300 -360 0 0 {name=p7 lab=idly}
-C {devices/opin.sym} -300 -320 0 0 {name=p8 lab=vsd_reference}
-C {devices/ipin.sym} -300 -280 0 0 {name=p9 lab=vsd_gate}
-C {devices/opin.sym} -300 -240 0 0 {name=p10 lab=vsd}
 C {devices/opin.sym} -300 -200 0 0 {name=p11 lab=vbank}
 C {devices/opin.sym} -300 -160 0 0 {name=p12 lab=vocm}
 T {beta multiplier} 0 -780 0 0 0.3 0.3 {}
@@ -148,17 +145,6 @@ C {devices/lab_pin.sym} 980 30 0 0 {name=l82 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l83 sig_type=std_logic lab=idly}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {2 uA, 10 um2 of gate} 930 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 30 0 0 {name=M20 L=2 W=37.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 30 0 0 {name=l86 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1320 60 0 1 {name=l87 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {15 uA, 3 units} 1230 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 250 0 0 {name=R3 W=1 L=28 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 220 0 1 {name=l89 sig_type=std_logic lab=replica_source}
-C {devices/lab_pin.sym} 1320 280 0 1 {name=l90 sig_type=std_logic lab=replica_tap}
-C {devices/lab_pin.sym} 1300 250 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {vsd = 15 uA x (R3 + R7)} 1250 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 30 0 0 {name=M21 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l95 sig_type=std_logic lab=vpb}
@@ -202,32 +188,3 @@ C {devices/lab_pin.sym} 2520 220 0 1 {name=l118 sig_type=std_logic lab=vbank}
 C {devices/lab_pin.sym} 2520 280 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 250 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {vdd / 2 at 1.7 uA, off with M24} 2450 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 450 0 0 {name=R7 W=1 L=28 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 420 0 1 {name=l121 sig_type=std_logic lab=replica_tap}
-C {devices/lab_pin.sym} 1320 480 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 450 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {as R3} 1250 495 0 0 0.2 0.2 {}
-T {varactor source} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=M25 L=3 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 720 0 1 {name=l124 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 80 750 0 0 {name=l125 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 120 780 0 1 {name=l126 sig_type=std_logic lab=replica_source}
-C {devices/lab_pin.sym} 120 750 0 1 {name=l127 sig_type=std_logic lab=vss}
-T {replica of M26 at its density} 30 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M26 L=3 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 720 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 750 0 0 {name=l129 sig_type=std_logic lab=vsd_gate}
-C {devices/lab_pin.sym} 420 780 0 1 {name=l130 sig_type=std_logic lab=vsd}
-C {devices/lab_pin.sym} 420 750 0 1 {name=l131 sig_type=std_logic lab=vss}
-T {follower, 60 uA: 1/gm near 600 ohm, 360 um2 for flicker} 330 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 750 0 0 {name=R8 W=2 L=28 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 720 0 1 {name=l132 sig_type=std_logic lab=vsd}
-C {devices/lab_pin.sym} 720 780 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 700 750 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {sink, not a mirror: a quarter of R3 + R7} 650 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 720 0 1 {name=l135 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 980 750 0 0 {name=l136 sig_type=std_logic lab=pdl}
-C {devices/lab_pin.sym} 1020 780 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 750 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {vsd reference to vss} 930 795 0 0 0.2 0.2 {}

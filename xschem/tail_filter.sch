@@ -13,8 +13,6 @@ C {devices/opin.sym} -300 -400 0 0 {name=p6 lab=gate}
 C {devices/ipin.sym} -300 -360 0 0 {name=p7 lab=idly}
 C {devices/ipin.sym} -300 -320 0 0 {name=p8 lab=casc_raw}
 C {devices/opin.sym} -300 -280 0 0 {name=p9 lab=casc}
-C {devices/ipin.sym} -300 -240 0 0 {name=p10 lab=vsd_reference}
-C {devices/opin.sym} -300 -200 0 0 {name=p11 lab=vsd_gate}
 T {clear detect} 0 -780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -650 0 0 {name=M1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -680 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -252,7 +250,7 @@ T {as R1} 3050 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 300 0 0 {name=C3 model=cap_mim_m3_1 W=59.2 L=59.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 270 0 1 {name=l151 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3320 330 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {Cf 10 pF} 3250 345 0 0 0.2 0.2 {}
+T {Cf 7 pF} 3250 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=M34 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 270 0 1 {name=l153 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l154 sig_type=std_logic lab=pdl}
@@ -324,53 +322,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 900 0 0 {name=C4 model=cap_mim_m3_1 W=35.
 C {devices/lab_pin.sym} 3320 870 0 1 {name=l193 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 3320 930 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {2.5 pF: 230 nV/rtHz to under 10 at 1 MHz} 3250 945 0 0 0.2 0.2 {}
-T {varactor source gate filter and bypass} 1900 1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1300 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1270 0 1 {name=l195 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 1880 1300 0 0 {name=l196 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1920 1330 0 1 {name=l197 sig_type=std_logic lab=vsd_gate}
-C {devices/lab_pin.sym} 1920 1300 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {as M35} 1830 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1300 0 0 {name=M38 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1270 0 1 {name=l199 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 2180 1300 0 0 {name=l200 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2220 1330 0 1 {name=l201 sig_type=std_logic lab=vsd_gate}
-C {devices/lab_pin.sym} 2220 1300 0 1 {name=l202 sig_type=std_logic lab=vdd}
-T {as M36} 2130 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 1300 0 0 {name=R9 W=0.35 L=536 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2520 1270 0 1 {name=l203 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 2520 1330 0 1 {name=l204 sig_type=std_logic lab=vg1}
-C {devices/lab_pin.sym} 2500 1300 0 0 {name=l205 sig_type=std_logic lab=vss}
-T {3 Mohm in six strips} 2450 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2720 1300 0 0 {name=R10 W=0.35 L=536 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2720 1270 0 1 {name=l206 sig_type=std_logic lab=vg1}
-C {devices/lab_pin.sym} 2720 1330 0 1 {name=l207 sig_type=std_logic lab=vg2}
-C {devices/lab_pin.sym} 2700 1300 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {as R9} 2650 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2920 1300 0 0 {name=R11 W=0.35 L=536 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2920 1270 0 1 {name=l209 sig_type=std_logic lab=vg2}
-C {devices/lab_pin.sym} 2920 1330 0 1 {name=l210 sig_type=std_logic lab=vg3}
-C {devices/lab_pin.sym} 2900 1300 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {as R9} 2850 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3120 1300 0 0 {name=R12 W=0.35 L=536 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3120 1270 0 1 {name=l212 sig_type=std_logic lab=vg3}
-C {devices/lab_pin.sym} 3120 1330 0 1 {name=l213 sig_type=std_logic lab=vg4}
-C {devices/lab_pin.sym} 3100 1300 0 0 {name=l214 sig_type=std_logic lab=vss}
-T {as R9} 3050 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3320 1300 0 0 {name=R13 W=0.35 L=536 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3320 1270 0 1 {name=l215 sig_type=std_logic lab=vg4}
-C {devices/lab_pin.sym} 3320 1330 0 1 {name=l216 sig_type=std_logic lab=vg5}
-C {devices/lab_pin.sym} 3300 1300 0 0 {name=l217 sig_type=std_logic lab=vss}
-T {as R9} 3250 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 1300 0 0 {name=R14 W=0.35 L=536 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3520 1270 0 1 {name=l218 sig_type=std_logic lab=vg5}
-C {devices/lab_pin.sym} 3520 1330 0 1 {name=l219 sig_type=std_logic lab=vsd_gate}
-C {devices/lab_pin.sym} 3500 1300 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {as R9} 3450 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 1300 0 0 {name=C5 model=cap_mim_m3_1 W=44.7 L=44.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 1270 0 1 {name=l221 sig_type=std_logic lab=vsd_gate}
-C {devices/lab_pin.sym} 3720 1330 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {4 pF: settles in the window through 20 kohm} 3650 1345 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4100 1700 0 0 {name=Cwire_casc_raw m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 4100 1670 0 1 {name=l223 sig_type=std_logic lab=casc_raw}
 C {devices/lab_pin.sym} 4100 1730 0 1 {name=l224 sig_type=std_logic lab=vss}
@@ -379,11 +330,3 @@ C {devices/capa.sym} 4300 1700 0 0 {name=Cwire_casc m=1 value=20f footprint=1206
 C {devices/lab_pin.sym} 4300 1670 0 1 {name=l225 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 4300 1730 0 1 {name=l226 sig_type=std_logic lab=vss}
 T {wire estimate} 4230 1745 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4500 1700 0 0 {name=Cwire_vsd_reference m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4500 1670 0 1 {name=l227 sig_type=std_logic lab=vsd_reference}
-C {devices/lab_pin.sym} 4500 1730 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {wire estimate} 4430 1745 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4700 1700 0 0 {name=Cwire_vsd_gate m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4700 1670 0 1 {name=l229 sig_type=std_logic lab=vsd_gate}
-C {devices/lab_pin.sym} 4700 1730 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {wire estimate} 4630 1745 0 0 0.2 0.2 {}

@@ -12,7 +12,6 @@ C {devices/ipin.sym} -300 -320 0 0 {name=p5 lab=b0}
 C {devices/iopin.sym} -300 -300 0 0 {name=p6 lab=ref}
 C {devices/ipin.sym} -300 -280 0 0 {name=p7 lab=gate}
 C {devices/ipin.sym} -300 -260 0 0 {name=p8 lab=casc}
-C {devices/ipin.sym} -300 -240 0 0 {name=p9 lab=vsd}
 C {devices/ipin.sym} -300 -220 0 0 {name=p10 lab=vbank}
 C {devices/iopin.sym} -300 -200 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -300 -180 0 0 {name=p12 lab=vss}
@@ -59,35 +58,31 @@ T {coupling keeps vdd off the varactor oxide} -40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 260 0 0 {name=C2 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l27 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 400 290 0 0 {name=l28 sig_type=std_logic lab=varn}
-C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=R1 W=1 L=5.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=R1 W=2 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l29 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l30 sig_type=std_logic lab=varp}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {2 k feed: pole near 20 MHz, noise well under that of 20 k} 760 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=R2 W=1 L=5.5 model=res_high_po spiceprefix=X mult=1}
+T {0.5 k feed: 3 nV/rtHz, loads the tank by 8 %} 760 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=R2 W=2 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l32 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l33 sig_type=std_logic lab=varn}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M7 L=0.5 W=300 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=l35 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l36 sig_type=std_logic lab=varp}
-C {devices/lab_pin.sym} 1620 290 0 1 {name=l37 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 1620 290 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {inversion varactor, knee near vtune 0.85 V} 1560 310 0 0 0.2 0.2 {}
+T {channel on vss: no bias noise, knee near vtune 0.5 V} 1560 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=M8 L=0.5 W=300 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 230 0 1 {name=l39 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l40 sig_type=std_logic lab=varn}
-C {devices/lab_pin.sym} 2020 290 0 1 {name=l41 sig_type=std_logic lab=vsd}
+C {devices/lab_pin.sym} 2020 290 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 260 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 490 0 0 {name=l43 sig_type=std_logic lab=vsd}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {vsd decoupling beside the varactors} -40 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C4 model=cap_mim_m3_1 W=18.43 L=18.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C4 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 490 0 0 {name=l45 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} 400 550 0 0 {name=l46 sig_type=std_logic lab=tankn}
 T {fixed, plates swapped for symmetry} 360 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=C5 model=cap_mim_m3_1 W=18.43 L=18.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=C5 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 490 0 0 {name=l47 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 800 550 0 0 {name=l48 sig_type=std_logic lab=tankp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=C6a model=cap_mim_m3_1 W=13.97 L=13.97 MF=1 spiceprefix=X}
