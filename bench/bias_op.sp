@@ -29,19 +29,17 @@ xsinkn fol vbf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25 ad=7.25 as=7.83 
 set num_threads=1
 save i(vdd) i(viref) i(vtank) i(vfol) i(vdly) v(ref) v(casc) v(vbf) v(vbank) v(vocm) v(tn)
 save @m.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xm16.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm16.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xm18.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8[vdsat]
+
+* Every bias device that carries current in saturation; the start-up devices
+* (xm5 to xm7) and the power-down switches (xm8 to xm13, xm24) are left out
+set pfets = ( xm1 xm2 xm14 xm15 xm17 xm19 xm21 xm22 xm23 )
+set nfets = ( xm3 xm4 xm16 xm18 )
+foreach dev $pfets
+  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
+foreach dev $nfets
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+end
 tran 5n 20u
 
 meas tran ibias avg i(vdd) from=18u to=20u
@@ -58,73 +56,24 @@ meas tran vtn avg v(tn) from=18u to=20u
 
 let tail_margin_mv = 1000 * (vtn - @m.xtail.msky130_fd_pr__nfet_01v8[vdsat][length(v(tn)) - 1])
 
-* least Vds - Vdsat at the end, over devices that carry bias current
+* least Vds - Vdsat at the end
 let hmin = 10
 set worst = none
-let h = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm1
+foreach dev $pfets
+  let h = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hend = h[length(h) - 1]
+  if hend < hmin
+    let hmin = hend
+    set worst = $dev
+  end
 end
-let h = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm2
-end
-let h = abs(@m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm14
-end
-let h = abs(@m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm15
-end
-let h = abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm17
-end
-let h = abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm19
-end
-let h = abs(@m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm21.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm21
-end
-let h = abs(@m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm22
-end
-let h = abs(@m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm23.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm23
-end
-let h = abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm3
-end
-let h = abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm4
-end
-let h = abs(@m.xdut.xm16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm16.msky130_fd_pr__nfet_01v8[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm16
-end
-let h = abs(@m.xdut.xm18.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm18.msky130_fd_pr__nfet_01v8[vdsat])
-if h[length(h) - 1] < hmin
-  let hmin = h[length(h) - 1]
-  set worst = xm18
+foreach dev $nfets
+  let h = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let hend = h[length(h) - 1]
+  if hend < hmin
+    let hmin = hend
+    set worst = $dev
+  end
 end
 
 let ibias_ua = -1e6 * ibias

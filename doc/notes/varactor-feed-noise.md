@@ -42,6 +42,10 @@ A row on `tail_noise.varactor_noise_nv` of at most 6 nV/rtHz keeps this contribu
 
 ## What was done
 
-vsd now comes from a low-impedance follower with a filtered gate (note on vsd settling), at 5.3 to 7 nV/rtHz.
-R1 and R2 went from 20 kohm to 2 kohm (W 1 um, L 5.5 um). Their part fell from 15.8 to 6.0 nV/rtHz at tt, the varactor total from 17.6 to 9.5 nV/rtHz, and the start-up margin from 2.54 to 2.47 at ss_hot (tank_ac bench), because the resistors now load the tank a little.
-The total is 8.0 to 10.8 nV/rtHz over the corners (sign-off run), still over the 6 nV/rtHz row.
+Three attempts were made at the 6 nV/rtHz row.
+
+1. R1 and R2 went from 20 kohm to 2 kohm (W 1 um, L 5.5 um). Their part fell from 15.8 to 6.0 nV/rtHz at tt and the varactor total from 17.6 to 9.5 nV/rtHz. The start-up margin fell from 2.54 to 2.47 at ss_hot (tank_ac bench), because the resistors now load the tank a little.
+2. vsd came from a low-impedance follower with a filtered gate (note on vsd settling), at 5.3 to 7 nV/rtHz of its own. With attempt 1 the total was 8.0 to 10.8 nV/rtHz over the corners (sign-off run), still over the row.
+3. The varactor channel moved onto vss, which removed vsd, its follower and the follower's gate filter (the note on the tuning slope gives the other reason for it), and R1 and R2 went down to about 0.5 kohm (W 2 um, L 2 um). What is left is the feed resistor and the bench's own vtune driver (1 kohm behind 10 pF, about 4 nV/rtHz). `signoff sim signoff/tamedtank.toml tail_noise` at the five corners gave 4.28 (ss_cold) to 5.6 nV/rtHz (ss_hot), 5.0 at tt, of which the feed resistor is 2.9 nV/rtHz at tt. The row is met.
+
+The lower feed resistance loads the tank with about 2 kohm differential, so at tt Rp in code 01 fell from 252 to 232 ohm and the least start-up margin over the corners from 2.46 to 2.30 (ss_hot, tank_ac bench).
