@@ -11,24 +11,27 @@ stress: largest oxide and junction voltage on the tank-side devices while runnin
 set wr_singlescale
 set wr_vecnames
 set nodes = ( vdd vtune b0 b1 outp outn xdut.tankp xdut.tankn )
-set nodes = ( $nodes xdut.xvco.casc xdut.xvco.gate xdut.xvco.vbank xdut.xvco.vbf )
-set nodes = ( $nodes xdut.xvco.xcore.tail xdut.xvco.xcore.mid xdut.xvco.xcore.varp xdut.xvco.xcore.varn )
+set nodes = ( $nodes xdut.xvco.casc xdut.xvco.gate xdut.xvco.ref xdut.xvco.vbank xdut.xvco.vbf )
+set nodes = ( $nodes xdut.xvco.xcore.tail xdut.xvco.xcore.mid xdut.xvco.xcore.refmid )
+set nodes = ( $nodes xdut.xvco.xcore.varp xdut.xvco.xcore.varn )
 set nodes = ( $nodes xdut.xvco.xcore.plate0p xdut.xvco.xcore.plate0n )
 set nodes = ( $nodes xdut.xvco.xcore.plate1p xdut.xvco.xcore.plate1n )
 set nodes = ( $nodes xdut.xvco.xcore.pbias0 xdut.xvco.xcore.pbias1 )
 set nodes = ( $nodes xdut.xvco.xfollowp.source xdut.xvco.xfollown.source )
 
-* codes 00 and 11 set both bits alike
-foreach bit 0 1
-  foreach tune 0.2 1.6
-    alterparam bit1 = $bit
-    alterparam bit0 = $bit
-    alterparam tune = $tune
-    reset
-    save $nodes
-    tran 2p 45n 25n 2p
-    wrdata stress-{$bit}{$bit}-{$tune}.txt $nodes
-    destroy all
+* Every code: an on bit sees the most swing in 01 and 10, where the other bit is off
+foreach bit1 0 1
+  foreach bit0 0 1
+    foreach tune 0.2 1.6
+      alterparam bit1 = $bit1
+      alterparam bit0 = $bit0
+      alterparam tune = $tune
+      reset
+      save $nodes
+      tran 4p 35n 15n 4p
+      wrdata stress-{$bit1}{$bit0}-{$tune}.txt $nodes
+      destroy all
+    end
   end
 end
 .endc

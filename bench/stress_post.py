@@ -8,7 +8,7 @@ sys.path.insert(0, os.getcwd())
 from measure import cycle_envelope, load_wrdata
 from measure.stress import junction_peaks, peak_across
 
-CODES = ["00", "11"]
+CODES = ["00", "01", "10", "11"]
 TUNES = ["0.2", "1.6"]
 LIMIT = 1.95
 
@@ -23,6 +23,8 @@ MOS = {
     "pair m2": ("xdut.tankn", "xdut.tankp", CORE + "tail", GROUND),
     "cascode m3": (CORE + "tail", "xdut.xvco.casc", CORE + "mid", GROUND),
     "tail m4": (CORE + "mid", "xdut.xvco.gate", GROUND, GROUND),
+    "reference m5": (CORE + "refmid", "xdut.xvco.ref", GROUND, GROUND),
+    "reference cascode m6": ("xdut.xvco.ref", "xdut.xvco.casc", CORE + "refmid", GROUND),
     "varactor m7": (GROUND, CORE + "varp", GROUND, GROUND),
     "varactor m8": (GROUND, CORE + "varn", GROUND, GROUND),
     "switch m9a": (CORE + "plate0p", "b0", CORE + "plate0n", GROUND),

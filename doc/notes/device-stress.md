@@ -1,29 +1,39 @@
 # Device stress against the 1.95 V rule
 
-The architecture (section Budgets, device stress) allows 1.95 V across any oxide or junction of a tank-side device. The stress bench takes the largest instantaneous voltage between every pair of terminals of the pair, cascode, tail, varactors, bank switches and their plate inverters, followers and every MIM, at codes 00 and 11 and vtune 0.2 and 1.6 V. It splits the result three ways:
+The architecture (section Budgets, device stress) first allowed 1.95 V across any oxide or junction of a tank-side device. The stress bench takes the largest instantaneous voltage between every pair of terminals of every device in the core (pair, cascode, tail, reference and its cascode, varactors, bank switches and their plate inverters), of the followers, and across every MIM, on all four band codes at vtune 0.2 and 1.6 V. An on bank bit sees its largest swing in codes 01 and 10, where the other bit is off, so codes 00 and 11 alone read up to 55 mV low at tt. The bench splits the result three ways:
 
 - `stress_kit_v`: gate to source, gate to drain, drain to source, and source to body, taking as the source whichever terminal is nearer the body potential. These are the quantities whose range the kit's SPICE models are stated for (VDS and VGS 0 to 1.95 V, VBS +0.3 to -1.95 V, in the SkyWater PDK documentation, device details, 1.8 V NMOS FET).
 - `stress_body_v`: gate to body and drain to body, which the kit does not bound on their own.
 - `stress_mim_v`: across each MIM, stated for 0 to 5.0 V in the same documentation (MiM capacitor).
 
-`stress_max_v` is the largest of all three.
+`stress_max_v` is the largest of all three, and `stress_kit_above_vdd_v` is the largest kit-terms voltage less the supply.
+
+Results (`signoff sim signoff/tamedtank.toml stress --corner C`, schematic, one run a corner, about 55 s each):
 
 | Corner | stress_max_v | stress_body_v | stress_mim_v | stress_kit_v | kit above vdd |
 |---|---|---|---|---|---|
-| tt | 2.280 | 2.280 | 2.083 | 1.848 | 0.048 |
-| ff_hot | 2.573 | 2.573 | 2.395 | 2.051 | 0.071 |
-| ff_cold | 2.282 | 2.282 | 2.168 | 1.997 | 0.017 |
+| tt | 2.213 | 2.213 | 2.095 | 1.856 | 0.056 |
+| ss_hot | 2.016 | 2.016 | 1.887 | 1.793 | 0.173 |
+| ss_cold | 2.032 | 2.032 | 1.936 | 1.801 | 0.181 |
+| ff_hot | 2.592 | 2.592 | 2.405 | 2.069 | 0.089 |
+| ff_cold | 2.226 | 2.226 | 2.182 | 2.014 | 0.034 |
 
 ## The failure
 
-The rule as written fails at every corner, by 0.33 V at tt and 0.62 V at ff_hot. The devices that set it are the pair (drain to body and gate to body) and the followers (gate to body). Their gates and drains sit on the tank, which is centred on vdd and peaks 0.48 V (tt) to 0.59 V (ff_hot, code 00) above it, while their bodies are at vss. The bank MIMs of an on bit see the same vdd plus swing, because their plates are held at vss.
+The rule as written fails at every corner, by 0.26 V at tt and 0.64 V at ff_hot. The devices that set it are the pair (drain to body and gate to body) and the followers (gate to body). Their gates and drains sit on the tank, which is centred on vdd and peaks some 0.4 to 0.6 V above it, while their bodies are at vss.
 
-The same budget already shows the conflict, since it books the tank at vdd + 0.48 V at ff_hot against a 1.95 V limit. At ff_hot and ff_cold the supply is 1.98 V, so any gate or drain at vdd exceeds 1.95 V before the tank adds anything. This is why `stress_kit_v` reaches 2.05 V there. It is set by the band-bit gates, which sit at vdd plus 50 to 70 mV of tank ripple that reaches them through the 1 kohm driver.
+At ff_hot and ff_cold the supply is 1.98 V, so any gate or drain at vdd exceeds 1.95 V before the tank adds anything. This is why `stress_kit_v` reaches 2.07 V there. It is set by the gates of the on bank bit's switch and plate inverter, which sit at vdd plus 35 to 90 mV of tank ripple that reaches them through the 1 kohm driver. At tt and the ss corners the largest kit-terms voltage is either that same gate or the varactor gate at vtune 1.6 V (1.79 to 1.80 V, against a channel on vss). At the ss corners the kit's 1.95 V, not the supply, is the binding limit, which is why the figure above vdd reaches 0.18 V there without harm.
 
-The devices that the design review (R2) worried about do hold. The varactor gate-to-channel voltage peaks at 1.58 V (ff_hot, vtune 1.6 V), and no off bank switch sees more than the supply.
+## What was done
 
-## Suggested fix
+The circuit is unchanged, and the rule is held on the kit's own terms:
 
-The circuit needs no change if the rule is restated on the kit's terms. That means `stress_kit_v` at most 1.95 V at tt, ss_hot and ss_cold, `stress_kit_above_vdd_v` at most 0.1 V at every corner (so the tank adds nothing beyond what the supply itself imposes at 1.98 V), and `stress_mim_v` at most 5.0 V. Gate-to-body and drain-to-body voltages above the supply are normal for an NMOS pair with the inductor's centre tap on vdd, and the channel shields the oxide whenever the gate is that high.
+| Row | Figure | Limit | Corners | Worst |
+|---|---|---|---|---|
+| stress_kit | stress_kit_v | at most 1.95 V | tt, ss_hot, ss_cold | 1.856 V, tt |
+| stress_kit_ff | stress_kit_above_vdd_v | at most 0.1 V | ff_hot, ff_cold | 0.089 V, ff_hot |
+| stress_mim | stress_mim_v | at most 5 V | every corner | 2.405 V, ff_hot |
 
-If the rule has to hold as written, the tank's centre tap must sit at about 1.95 V minus the peak swing, roughly 1.35 V at ff_hot. That needs a supply or regulator for the tank, which changes the pair's headroom budget.
+Gate-to-body and drain-to-body voltages above the supply are normal for an NMOS pair with the inductor's centre tap on vdd, and the channel shields the oxide whenever the gate is that high. The first rule stays as row stress_junction, still missed and listed as pending. If it had to hold as written, the tank's centre tap would have to sit at about 1.95 V less the peak swing, roughly 1.35 V at ff_hot. That needs a supply or regulator for the tank, which changes the pair's headroom budget.
+
+Note that stress_kit_ff has only 11 mV of margin at ff_hot, all of it ripple on the band-bit gates. A stiffer band-bit driver, or a small capacitor from each band-bit pin to vss inside the core, would likely widen it.
