@@ -3,6 +3,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := vco_core bias tail_filter follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# cells that a configuration does not list, as whole subcircuits for its decks
+SUBCIRCUITS := build/netlist/subckt/follower.spice
 XHOME := build/xhome
 CONFIG := signoff/tamedtank.toml
 SWEEPS := sweeps/tamedtank.toml
@@ -28,7 +30,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCIRCUITS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch
@@ -36,6 +38,12 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
 	  --tcl 'set undo_type memory' $<
 	@test -s $@
+
+build/netlist/subckt/%.spice: xschem/%.sch
+	@mkdir -p build/netlist/subckt $(XHOME)/.xschem
+	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist/subckt \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@grep -q '^\.subckt $*' $@
 
 typ: setup netlist
 	signoff sim $(CONFIG) osc --corner tt > build/typ.log || { cat build/typ.log; exit 1; }

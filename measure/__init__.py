@@ -1,6 +1,6 @@
 """Waveform measurements for the tamedtank VCO benches."""
 from measure.common import MeasureError
-from measure.coverage import coverage_span
+from measure.coverage import coverage_span, uncovered
 from measure.divider import refer_through_divider
 from measure.envelope import cycle_envelope, reached, settling_time_db
 from measure.fom import figure_of_merit
@@ -25,6 +25,7 @@ __all__ = [
     "settling_time_db",
     "settling_time_pct",
     "steady_oscillation",
+    "uncovered",
     "worst",
     "zero_crossing_frequency",
 ]

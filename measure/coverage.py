@@ -1,4 +1,4 @@
-"""Continuous tuning range around the channel centre."""
+"""Tuning coverage of the band codes: the continuous span and the uncovered part of a range."""
 import numpy as np
 
 from measure.common import MeasureError, require_positive
@@ -14,8 +14,7 @@ def _merge(intervals):
     return merged
 
 
-def coverage_span(bands, centre=2.442):
-    """(low, high) of the merged band interval holding centre, or (centre, centre) if none does."""
+def _intervals(bands):
     try:
         edges = np.asarray(bands, dtype=float)
     except (TypeError, ValueError) as error:
@@ -26,10 +25,28 @@ def coverage_span(bands, centre=2.442):
         raise MeasureError(f"bands must be (f_a, f_b) pairs, got shape {edges.shape}")
     if not (np.all(np.isfinite(edges)) and np.all(edges > 0)):
         raise MeasureError("band edges must be positive numbers")
+    return list(zip(edges.min(axis=1).tolist(), edges.max(axis=1).tolist()))
+
+
+def coverage_span(bands, centre=2.442):
+    """(low, high) of the merged band interval holding centre, or (centre, centre) if none does."""
+    intervals = _intervals(bands)
     require_positive(centre=centre)
 
-    intervals = zip(edges.min(axis=1).tolist(), edges.max(axis=1).tolist())
     for low, high in _merge(intervals):
         if low <= centre <= high:
             return low, high
     return centre, centre
+
+
+def uncovered(bands, low=2.380, high=2.504):
+    """Total length of [low, high] that lies in no band, in the bands' unit."""
+    intervals = _intervals(bands)
+    require_positive(low=low, high=high)
+    if high <= low:
+        raise MeasureError(f"range must rise, got {low} to {high}")
+
+    covered = 0.0
+    for start, stop in _merge(intervals):
+        covered += max(0.0, min(stop, high) - max(start, low))
+    return (high - low) - covered

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from measure import MeasureError, coverage_span
+from measure import MeasureError, coverage_span, uncovered
 
 BANDS = [(2.20, 2.31), (2.30, 2.40), (2.38, 2.47), (2.46, 2.52), (2.60, 2.70)]
 
@@ -46,3 +46,38 @@ def test_single_band_in_either_order():
 def test_bad_bands(bands):
     with pytest.raises(MeasureError):
         coverage_span(bands)
+
+
+def test_fully_covered_range_leaves_nothing():
+    assert uncovered(BANDS) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_gaps_and_ends_add_up():
+    # 2.380 to 2.400 and 2.470 to 2.480 lie in no band, 2.500 to 2.504 beyond the last
+    bands = [(2.40, 2.45), (2.44, 2.47), (2.48, 2.50)]
+    assert uncovered(bands) == pytest.approx(0.034)
+    assert uncovered([band[::-1] for band in bands[::-1]]) == pytest.approx(0.034)
+
+
+def test_bands_outside_the_range_do_not_count():
+    assert uncovered([(2.20, 2.30), (2.60, 2.70)]) == pytest.approx(0.124)
+    assert uncovered([(2.20, 2.39), (2.50, 2.70)]) == pytest.approx(0.110)
+
+
+def test_a_wider_gap_counts_more_in_either_order():
+    narrow, wide = [(2.30, 2.41), (2.42, 2.60)], [(2.30, 2.41), (2.45, 2.60)]
+    assert uncovered(narrow) == pytest.approx(0.01)
+    assert uncovered(wide) == pytest.approx(0.04)
+    assert uncovered(wide[::-1]) == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("low, high", [(2.504, 2.380), (2.4, 2.4), (-1.0, 2.5), (math.nan, 2.5)])
+def test_bad_range(low, high):
+    with pytest.raises(MeasureError):
+        uncovered(BANDS, low, high)
+
+
+@pytest.mark.parametrize("bands", [[], [(2.3, math.nan)], [(2.3, 2.4, 2.5)], [("low", "high")]])
+def test_bad_bands_for_uncovered(bands):
+    with pytest.raises(MeasureError):
+        uncovered(bands)
