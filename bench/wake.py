@@ -27,7 +27,8 @@ def simulate(deck):
 
 # ngspice finds the project's includes from the run folder through sourcepath
 with open(os.path.join(RUN, ".spiceinit"), "w") as init:
-    init.write(f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+               f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 out = simulate("wake_bias.sp")
 final = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("itail_final_ma =")]
