@@ -251,12 +251,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 300 0 0 {name=C3 model=cap_mim_m3_1 W=59.
 C {devices/lab_pin.sym} 3320 270 0 1 {name=l151 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3320 330 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {Cf 7 pF} 3250 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=M34 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=M34 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 270 0 1 {name=l153 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l154 sig_type=std_logic lab=pdl}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 300 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {L 4: pA off, quiet} 3530 345 0 0 0.2 0.2 {}
+T {empties Cf within the shortest pdl, 26 pA off at ff_hot} 3530 345 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3900 300 0 0 {name=Cwire_ref m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3900 270 0 1 {name=l157 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 3900 330 0 1 {name=l158 sig_type=std_logic lab=vss}
