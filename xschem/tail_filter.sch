@@ -330,3 +330,20 @@ C {devices/capa.sym} 4300 1700 0 0 {name=Cwire_casc m=1 value=20f footprint=1206
 C {devices/lab_pin.sym} 4300 1670 0 1 {name=l225 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 4300 1730 0 1 {name=l226 sig_type=std_logic lab=vss}
 T {wire estimate} 4230 1745 0 0 0.2 0.2 {}
+T {supply ramp hold} 0 1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1250 0 0 {name=C5 model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1220 0 1 {name=l227 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 120 1280 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {4 pF: 40 nA at 0.01 V/us} 50 1295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=M37 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1220 0 1 {name=l229 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=l230 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 420 1280 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1250 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {diode for the ramp current} 330 1295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1250 0 0 {name=M38 L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1220 0 1 {name=l233 sig_type=std_logic lab=idly}
+C {devices/lab_pin.sym} 680 1250 0 0 {name=l234 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 720 1280 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1250 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {120 to 1: outruns idly on ramps of 0.01 V/us} 630 1295 0 0 0.2 0.2 {}
