@@ -2,12 +2,28 @@ envelope: oscillation growing from tank noise with the bias settled
 .param pdlevel=0 release=1 bit1=0 bit0=1 tune=0.9 kick=0
 .include bench/fixture.spice
 
+* The latch also has an unstable solution with pdl part-way up, which an operating point can land on,
+* so it is held cleared; pd stays low here
+sclear xdut.xvco.xfilter.q 0 clear 0 opclear
+vclear clear 0 1
+.model opclear sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
 * Seeded noise kick across the tank, held for 20 ps a sample
 ikick xdut.tankp xdut.tankn dc 0 ac 1 trrandom(2 20p 0 {kick} 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* bias of the awake operating point, which the wake bench compares across its decks
+op
+let ref_mv = 1e3 * v(xdut.xvco.ref)
+let casc_mv = 1e3 * v(xdut.xvco.casc)
+let vocm_mv = 1e3 * v(xdut.xvco.vocm)
+echo "ref_mv = $&ref_mv"
+echo "casc_mv = $&casc_mv"
+echo "vocm_mv = $&vocm_mv"
+destroy all
 
 * Size the kick from the tank's own noise, referred to a current across it.
 * A sample-and-hold sequence of sigma s and period ts has a one-sided density of 2 s^2 ts.

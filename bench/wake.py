@@ -6,9 +6,10 @@ import sys
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "bench"))
 from envelope_post import envelope_figures
-from measure import MeasureError, load_wrdata, settling_time_pct
+from measure import MeasureError, largest_difference, load_wrdata, read_figures, settling_time_pct
 
 RELEASE = 2e-6
+SAME_BIAS_MV = 0.2
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
 
@@ -25,24 +26,38 @@ def simulate(deck):
     return log.stdout
 
 
+def printed(out, names):
+    try:
+        return read_figures(out, names)
+    except MeasureError as error:
+        sys.exit(f"wake: {error}")
+
+
 # ngspice finds the project's includes from the run folder through sourcepath
 with open(os.path.join(RUN, ".spiceinit"), "w") as init:
     init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
                f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
-out = simulate("wake_bias.sp")
-final = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("itail_final_ma =")]
-if len(final) != 1 or final[0] < 1.0:
-    sys.exit(f"wake: awake tail current not found or not running: {final}")
+BIAS = ["ref_mv", "casc_mv", "vocm_mv"]
+bias = printed(simulate("wake_bias.sp"), ["itail_final_ma", "window_us", "gate_step_uv", "gate_offset_mv"] + BIAS)
+if bias["itail_final_ma"] < 1.0:
+    sys.exit(f"wake: awake tail current not running: {bias['itail_final_ma']} mA")
 wave = load_wrdata(os.path.join(RUN, "wake_bias.txt"), ["itail"], min_rows=100)
-bias_settle = settling_time_pct(wave["time"], 1e3 * wave["itail"], final[0], 0.02, t0=RELEASE)
+bias_settle = settling_time_pct(wave["time"], 1e3 * wave["itail"], bias["itail_final_ma"], 0.02, t0=RELEASE)
 
-simulate("envelope.sp")
+# One sample must draw the same mismatch in both decks, so their awake bias must agree.
+# Each of these moves by millivolts between draws.
+envelope_bias = printed(simulate("envelope.sp"), BIAS)
+name, gap = largest_difference(bias, envelope_bias, BIAS)
+if gap > SAME_BIAS_MV:
+    sys.exit(f"wake: the decks disagree on the awake {name}, {bias[name]} and {envelope_bias[name]}")
 figures = envelope_figures(RUN)
 if not figures["reached"]:
     sys.exit("wake: the envelope never settled")
 
 envelope = figures["envelope_ns"] / 1e3
+for name in ["window_us", "gate_step_uv", "gate_offset_mv"]:
+    print(f"{name} = {bias[name]:.4g}")
 print(f"bias_settle_us = {1e6 * bias_settle:.4f}")
 print(f"envelope_us = {envelope:.4f}")
 print(f"wake_us = {1e6 * bias_settle + envelope:.4f}")

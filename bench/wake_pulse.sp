@@ -25,12 +25,13 @@ rtune tunedrv vtune 1k
 ctune vtune 0 10p
 
 xdut vdd 0 pd b1 b0 vtune tankp tankn outp outn vco
+xdiv outp outn vdl 0 divider
+
 * The latch also has an unstable solution with pdl part-way up, which an operating point can land on,
 * so it is held cleared for the operating point and released for the transient
 sclear xdut.xfilter.q 0 clear 0 opclear
 vclear clear 0 dc 1 pwl(0 0)
 .model opclear sw vt=0.5 vh=0.1 ron=1k roff=1e15
-xdiv outp outn vdl 0 divider
 
 .control
 * final value from the awake operating point

@@ -3,6 +3,7 @@ from measure.common import MeasureError
 from measure.coverage import coverage_span
 from measure.divider import refer_through_divider
 from measure.envelope import cycle_envelope, reached, settling_time_db
+from measure.figures import largest_difference, read_figures
 from measure.fom import figure_of_merit
 from measure.noise import grouped, read_noise
 from measure.oscillation import steady_oscillation
@@ -18,9 +19,11 @@ __all__ = [
     "cycle_envelope",
     "figure_of_merit",
     "grouped",
+    "largest_difference",
     "load_wrdata",
     "read_noise",
     "reached",
+    "read_figures",
     "refer_through_divider",
     "settling_time_db",
     "settling_time_pct",
