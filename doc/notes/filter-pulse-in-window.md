@@ -37,5 +37,5 @@ Row pulse_overshoot (at most 5 %), `signoff sim signoff/tamedtank.toml wake_puls
 | ff_hot | 0.49 % | 0.66 % | 0.32 us |
 | ff_cold | 0.28 % | 0.25 % | 0.51 us |
 
-A short pulse from steady running now gives a whole wake rather than a partial one, so its recovery at ss_cold is 0.76 us instead of 0.52 us.
+A short pulse from steady running now gives a whole wake rather than a partial one, so its recovery at ss_cold is about 0.77 us instead of 0.52 us.
 The slowest case in `make pulses` is 0.89 us (ss_cold, pulses of 100 ns and 1 us), against 1.2 us.
