@@ -1,0 +1,480 @@
+# vco_core drawn from the kit's device generators; run by make layout, writes into build/
+
+# Device sizes, as in xschem/vco_core.sch
+set mim_coupling 38
+set mim_fixed 18.2
+set mim_bit0 13.97
+set mim_bit1 19.79
+set pair_finger 5
+set pair_l 0.15
+set pair_group 10
+set tail_finger 5
+set tail_l 1
+set tail_units 100
+set cascode_nf 40
+set varactor_finger 5
+set varactor_l 0.5
+set varactor_nf 60
+set switch0_w 45
+set switch0_nf 8
+set switch1_w 90
+set switch1_nf 16
+
+drc off
+crashbackups stop
+cd build
+
+# Painting and vias, in um on the 5 nm grid
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc i {v} { return [expr {round($v * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i $x1]i [i $y1]i [i $x2]i [i $y2]i
+    paint $layer
+}
+
+# Mirror image about the axis x = 0
+proc both {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# A via region with the metal margins its rules ask for
+array set margin {via1 {m1 0.03 m2 0.03} via2 {m2 0.05 m3 0.03} via3 {m3 0.03 m4 0.01} via4 {m4 0 m5 0.12}}
+proc via {kind x1 y1 x2 y2} {
+    foreach {metal grow} $::margin($kind) {
+        rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    rect $kind $x1 $y1 $x2 $y2
+}
+
+# Smallest via centred at x y
+array set cut {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+proc dot {kind x y} {
+    set h [expr {$::cut($kind) / 2.0}]
+    via $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Substrate tap strip; contacts stop short of the ends so that rings can be built from strips
+proc tap {x1 y1 x2 y2 {diff psd} {contact psc}} {
+    foreach layer [list $diff li m1] { rect $layer $x1 $y1 $x2 $y2 }
+    if {$x2 - $x1 > $y2 - $y1} {
+        set x1 [expr {$x1 + 0.3}]; set x2 [expr {$x2 - 0.3}]
+        set y1 [expr {$y1 + 0.06}]; set y2 [expr {$y2 - 0.06}]
+    } else {
+        set y1 [expr {$y1 + 0.3}]; set y2 [expr {$y2 - 0.3}]
+        set x1 [expr {$x1 + 0.06}]; set x2 [expr {$x2 - 0.06}]
+    }
+    rect $contact $x1 $y1 $x2 $y2
+    rect viali $x1 $y1 $x2 $y2
+}
+
+proc ring {x1 y1 x2 y2 {w 0.5}} {
+    tap $x1 $y1 $x2 [expr {$y1 + $w}]
+    tap $x1 [expr {$y2 - $w}] $x2 $y2
+    tap $x1 [expr {$y1 + $w}] [expr {$x1 + $w}] [expr {$y2 - $w}]
+    tap [expr {$x2 - $w}] [expr {$y1 + $w}] $x2 [expr {$y2 - $w}]
+}
+
+# Place a generator's device with its box centred at cx cy; flip mirrors it left to right and
+# turn rotates it by 90 degrees. Returns the box in um.
+proc place {kind name cx cy params {flip 0} {turn 0}} {
+    set p [dict merge [sky130::${kind}_defaults] $params]
+    box values 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$p
+    select cell $name
+    if {$flip} { sideways }
+    if {$turn} { clockwise 90 }
+    lassign [box values] x1 y1 x2 y2
+    set w [expr {($x2 - $x1) / 200.0}]
+    set h [expr {($y2 - $y1) / 200.0}]
+    move to [i [expr {$cx - $w / 2}]]i [i [expr {$cy - $h / 2}]]i
+    select cell $name
+    return [lmap v [box values] {expr {$v / 200.0}}]
+}
+
+# A MOS of nf fingers of width w, centred at cx cy, with its gate pads tied in a met1 ring.
+# Returns {x of each source and drain strip} {box}.
+proc mos {kind name cx cy w l nf} {
+    set b [place sky130_fd_pr__$kind $name $cx $cy [list w $w l $l nf $nf guard 0]]
+    lassign $b x1 y1 x2 y2
+    # contact pitch: the gate pads of short fingers alternate and need 0.48 um
+    set pitch [expr {$l + 0.29}]
+    if {$nf > 1 && $pitch < 0.48} { set pitch 0.48 }
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$cx + ($k - $nf / 2.0) * $pitch}] }
+    rect m1 [expr {$x1 - 0.4}] [expr {$y2 - 0.28}] [expr {$x2 + 0.4}] [expr {$y2 + 0.04}]
+    rect m1 [expr {$x1 - 0.4}] [expr {$y1 - 0.04}] [expr {$x2 + 0.4}] [expr {$y1 + 0.28}]
+    rect m1 [expr {$x1 - 0.4}] [expr {$y1 + 0.05}] [expr {$x1 - 0.17}] [expr {$y2 - 0.05}]
+    rect m1 [expr {$x2 + 0.17}] [expr {$y1 + 0.05}] [expr {$x2 + 0.4}] [expr {$y2 - 0.05}]
+    return [list $strips $b]
+}
+
+proc nfet {name cx cy w l nf} { return [mos nfet_01v8 $name $cx $cy $w $l $nf] }
+
+# Every other strip from first
+proc every {strips first} {
+    set picked {}
+    for {set k $first} {$k < [llength $strips]} {incr k 2} { lappend picked [lindex $strips $k] }
+    return $picked
+}
+
+# met1 strip to met3 through a via1 and a via2 stacked at x y
+proc up3 {x y} {
+    dot via1 $x $y
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    dot via2 $x $y
+}
+
+# Gate ring to met3 at strip x: via1 on the bar at yb, via2 at yv
+proc gate3 {x yb yv} {
+    dot via1 $x $yb
+    rect m2 [expr {$x - 0.19}] [expr {min($yb, $yv) - 0.19}] [expr {$x + 0.19}] [expr {max($yb, $yv) + 0.19}]
+    dot via2 $x $yv
+}
+
+# Pair: four groups of each device in a cross quad, rows A A B B over B B A A, dummies at the row ends.
+# A is M1 (drain tankp, gate tankn), B is M2. Each row has two met3 straps, tankp and tankn,
+# landing by via3 on the met4 half of its own side.
+proc draw_pair {} {
+    global pair_finger pair_l pair_group
+    load vco_core_pair
+    set pitch 6.4
+    set rows {3.1 {A A B B} -3.1 {B B A A}}
+    set n 0
+    foreach {cy groups} $rows {
+        # gate of the groups tied to the upper strap comes in through the top bar
+        set upper [expr {[lindex $groups 0] eq "A" ? "tankn" : "tankp"}]
+        set column 0
+        foreach group $groups {
+            set cx [expr {($column - 1.5) * $pitch}]
+            lassign [nfet X[expr {$group eq "A" ? "M1" : "M2"}]_$n $cx $cy $pair_finger $pair_l $pair_group] strips b
+            lassign $b x1 y1 x2 y2
+            set drain [expr {$group eq "A" ? "tankp" : "tankn"}]
+            set ydrain [expr {$drain eq $upper ? $cy + 1.4 : $cy - 1.4}]
+            foreach x [every $strips 1] { up3 $x $ydrain }
+            foreach x [every $strips 0] { dot via1 $x $cy }
+            if {$drain eq $upper} {
+                foreach x [lrange [every $strips 0] 1 end-1] { gate3 $x [expr {$y1 + 0.12}] [expr {$cy - 2.15}] }
+            } else {
+                foreach x [lrange [every $strips 0] 1 end-1] { gate3 $x [expr {$y2 - 0.12}] [expr {$cy + 2.15}] }
+            }
+            incr column
+            incr n
+        }
+        # source bus (tail)
+        rect m2 -13.025 [expr {$cy - 0.3}] 13.025 [expr {$cy + 0.3}]
+        # straps
+        rect m3 -12.5 [expr {$cy + 0.35}] 12.5 [expr {$cy + 2.45}]
+        rect m3 -12.5 [expr {$cy - 2.45}] 12.5 [expr {$cy - 0.35}]
+        if {$upper eq "tankp"} {
+            via via3 -12.3 [expr {$cy + 0.4}] -0.6 [expr {$cy + 1.16}]
+            via via3 0.6 [expr {$cy - 1.16}] 12.3 [expr {$cy - 0.4}]
+        } else {
+            via via3 0.6 [expr {$cy + 0.4}] 12.3 [expr {$cy + 1.16}]
+            via via3 -12.3 [expr {$cy - 1.16}] -0.6 [expr {$cy - 0.4}]
+        }
+        # dummies, every terminal on vss under one met1 plate tied to the guard ring
+        foreach side {-1 1} {
+            set cx [expr {$side * 14.08}]
+            lassign [nfet XD_$n $cx $cy $pair_finger $pair_l 2] strips b
+            lassign $b x1 y1 x2 y2
+            rect m1 [expr {$x1 - 0.4}] [expr {$y1 - 0.04}] [expr {$x2 + 0.4}] [expr {$y2 + 0.04}]
+            incr n
+        }
+    }
+    # tail connectors in the gaps, down through the guard ring
+    foreach x {-12.8 -6.4 0 6.4 12.8} {
+        rect m2 [expr {$x - 0.225}] -7.6 [expr {$x + 0.225}] 3.4
+    }
+    # met4 halves that the tank rails land on
+    rect m4 -12.6 -6 -0.5 6
+    rect m4 0.5 -6 12.6 6
+    ring -15.555 -6.94 15.555 6.94
+}
+
+# Tail: the mirror as two halves of 50 unit fingers with the reference unit M5 between them and
+# a dummy at each end, the cascode M3 above on the axis and the reference cascode M6 beside it.
+proc draw_tail {} {
+    global tail_finger tail_l tail_units pair_finger pair_l cascode_nf
+    load vco_core_tail
+    set half [expr {$tail_units / 2}]
+
+    # mirror row at y 0
+    lassign [nfet XM5 0 0 $tail_finger $tail_l 1] m5 b
+    set edge 2.09
+    set cells {}
+    foreach side {-1 1} {
+        set probe [nfet XM4_$side 0 -40 $tail_finger $tail_l $half]
+        lassign [lindex $probe 1] x1 y1 x2 y2
+        delete_cell XM4_$side
+        set w [expr {$x2 - $x1}]
+        lassign [nfet XM4_$side [expr {$side * ($edge + $w / 2)}] 0 $tail_finger $tail_l $half] strips b
+        foreach x [every $strips 0] { dot via1 $x -1.2 }
+        foreach x [every $strips 1] { dot via1 $x 1.2 }
+        set outer [expr {$side * ($edge + $w + 0.4 + 0.5 + 0.4 + 0.79)}]
+        lassign [nfet XD4_$side $outer 0 $tail_finger $tail_l 1] dummy d
+        lassign $d x1 y1 x2 y2
+        rect m1 [expr {$x1 - 0.4}] [expr {$y1 - 0.04}] [expr {$x2 + 0.4}] [expr {$y2 + 0.04}]
+        dot via1 $outer -1.2
+        # mid bus of this half
+        set inner [expr {$side * ($edge - 0.01)}]
+        set far [expr {$side * ($edge + $w)}]
+        rect m2 [expr {min($inner, $far)}] 0.9 [expr {max($inner, $far)}] 1.5
+        lappend cells $outer
+    }
+    lassign $cells left right
+    set ring_x [expr {$right + 0.79 + 0.4}]
+    # vss bus
+    rect m2 [expr {$left - 0.3}] -1.5 [expr {$right + 0.3}] -0.9
+    # gate of both halves over M5
+    dot via1 -2.6 2.82
+    dot via1 2.6 2.82
+    rect m2 -2.79 2.66 2.79 2.98
+    # M5: source on vss, drain refmid
+    dot via1 [lindex $m5 0] -1.2
+    up3 [lindex $m5 1] 1.2
+
+    # cascode row
+    set cy 8.0
+    lassign [nfet XM3 0 $cy $pair_finger $pair_l $cascode_nf] strips b
+    lassign $b x1 y1 x2 y2
+    foreach x [every $strips 0] { dot via1 $x [expr {$cy - 1.2}] }
+    foreach x [every $strips 1] { dot via1 $x [expr {$cy + 1.2}] }
+    rect m2 [expr {$x1 - 0.4}] [expr {$cy - 1.5}] [expr {$x2 + 0.4}] [expr {$cy - 0.9}]
+    rect m2 -13.025 [expr {$cy + 0.9}] 13.025 [expr {$cy + 1.5}]
+    # mid from the mirror halves up to the cascode sources
+    foreach x {-8.5 -6 -3.5 3.5 6 8.5} {
+        rect m2 [expr {$x - 0.3}] 0.9 [expr {$x + 0.3}] [expr {$cy - 0.9}]
+    }
+    # tail up to the pair
+    set top [expr {$cy + 2.98 + 0.4 + 0.5}]
+    foreach x {-12.8 -6.4 0 6.4 12.8} {
+        rect m2 [expr {$x - 0.225}] [expr {$cy + 0.9}] [expr {$x + 0.225}] [expr {$top + 0.7}]
+    }
+    # M6 beside the cascode: left strip ref, right strip refmid, gate on casc with M3
+    lassign [nfet XM6 16.5 $cy 2 $pair_l 1] m6 b6
+    rect m1 [expr {$x2 + 0.17}] [expr {$cy - 0.115}] [expr {[lindex $b6 0] - 0.17}] [expr {$cy + 0.115}]
+    # ref from M6 to the gate ring of M5
+    up3 [lindex $m6 0] [expr {$cy + 0.7}]
+    up3 -1.075 0
+    rect m3 -1.25 -0.17 -0.9 4.6
+    set xl [expr {[lindex $m6 0] - 0.76}]
+    rect m3 -1.25 4.25 [expr {$xl + 0.175}] 4.6
+    rect m3 [expr {$xl - 0.175}] 4.25 [expr {$xl + 0.175}] [expr {$cy + 0.87}]
+    rect m3 [expr {$xl - 0.175}] [expr {$cy + 0.53}] [lindex $m6 0] [expr {$cy + 0.87}]
+    # refmid from M5 to M6
+    set xr [expr {[lindex $m6 1] + 0.6}]
+    up3 [lindex $m6 1] [expr {$cy - 0.7}]
+    rect m3 [expr {[lindex $m5 1] - 0.175}] 1.03 [expr {[lindex $m5 1] + 0.175}] 3.6
+    rect m3 [expr {[lindex $m5 1] - 0.175}] 3.25 [expr {$xr + 0.175}] 3.6
+    rect m3 [expr {$xr - 0.175}] 3.25 [expr {$xr + 0.175}] [expr {$cy - 0.53}]
+    rect m3 [lindex $m6 1] [expr {$cy - 0.87}] [expr {$xr + 0.175}] [expr {$cy - 0.53}]
+    # pins: gate, ref and casc leave at the bottom
+    dot via1 -20 -2.82
+    rect m2 -20.19 -6 -19.81 -2.66
+    dot via1 0 -2.82
+    rect m2 -0.19 -6 0.19 -2.66
+    rect m1 -14.2 [expr {$cy - 0.115}] [expr {$x1 - 0.17}] [expr {$cy + 0.115}]
+    up3 -14 $cy
+    rect m3 -14.175 -6 -13.825 [expr {$cy + 0.17}]
+
+    ring [expr {-$ring_x - 0.5}] -4.4 [expr {$ring_x + 0.5}] $top
+}
+
+proc delete_cell {name} {
+    select cell $name
+    delete
+}
+
+# Mirrored MIMs of side w: the left one (top plate on tankp) has its box's east edge at x2
+# and its bottom-plate contact turned west, the right one is its image. Returns the left box.
+proc mim_twin {left right x2 y1 w} {
+    set bw [expr {$w + 1.86}]
+    set bh [expr {$w + 0.4}]
+    set cy [expr {$y1 + $bh / 2}]
+    set params [list w $w l $w wmax 40 lmax 40]
+    place sky130_fd_pr__cap_mim_m3_1 $right [expr {-$x2 + $bw / 2}] $cy $params
+    return [place sky130_fd_pr__cap_mim_m3_1 $left [expr {$x2 - $bw / 2}] $cy $params 1]
+}
+
+# Capacitors: fixed MIMs on the axis with plates swapped (C4 over C5), bank bits and coupling
+# MIMs mirrored beside them. Tank met4 joins the top plates, and met5 covers each side.
+proc draw_caps {} {
+    global mim_coupling mim_fixed mim_bit0 mim_bit1
+    load vco_core_caps
+    set h [expr {$mim_fixed + 0.4}]
+    # the top plate contact covers the west 45 % of C4 and the east 45 % of C5
+    set params [list w $mim_fixed l $mim_fixed ccov +45]
+    place sky130_fd_pr__cap_mim_m3_1 XC5 -0.73 [expr {$h / 2}] $params 1
+    set top [expr {2 * $h + 1.5}]
+    place sky130_fd_pr__cap_mim_m3_1 XC4 0.73 [expr {$top - $h / 2}] $params
+    set c6 [mim_twin XC6a XC6b -12.5 0 $mim_bit0]
+    set c8 [mim_twin XC8a XC8b -12.5 [expr {$top - $mim_bit1 - 0.4}] $mim_bit1]
+    set c1 [mim_twin XC1 XC2 -38.5 [expr {$top - $mim_coupling - 0.4}] $mim_coupling]
+    set ::caps [dict create C1 $c1 C8a $c8 C6a $c6 top $top]
+
+    # met4 bridges between top plates, and down to the band below
+    lassign $c8 x1 y1
+    both m4 -13.0 [expr {$top - $h + 0.4}] -8.8 [expr {$top - 0.4}]
+    both m4 -13.0 -1.0 -8.8 [expr {$h - 0.4}]
+    both m4 [expr {[lindex $c6 0] + 1.9}] [expr {[lindex $c6 3] - 0.5}] -13.0 [expr {$y1 + 0.5}]
+    both m4 [expr {[lindex $c6 0] + 1.9}] -1.0 -13.0 0.5
+    both m4 [expr {[lindex $c1 0] + 1.9}] -1.0 [expr {[lindex $c1 2] - 0.4}] [expr {[lindex $c1 1] + 0.5}]
+    # met4 margin along the top for via4
+    both m4 [expr {[lindex $c1 0] + 1.9}] [expr {$top + 0.4}] -1.0 [expr {$top + 2.8}]
+
+    # via4 outside every MIM contact
+    both via4 [expr {[lindex $c1 0] + 2.0}] [expr {$top + 0.5}] -1.25 [expr {$top + 2.7}]
+    both via4 -12.5 [expr {$top - $h + 1.0}] -9.3 [expr {$top - 1.0}]
+    both via4 -12.5 0.2 -9.3 [expr {$h - 1.0}]
+    both via4 [expr {[lindex $c6 0] + 2.0}] [expr {[lindex $c6 3] + 0.2}] -13.1 [expr {$y1 - 0.2}]
+
+    both m5 [expr {[lindex $c1 0] + 1.8}] -1.0 -1.0 [expr {$top + 2.9}]
+}
+
+# One varactor with its feed resistor, drawn for the tankp side; the tankn side is its mirror
+# image. The channel, source, drain and body are all on vss.
+proc draw_varactor {} {
+    global varactor_finger varactor_l varactor_nf
+    load vco_core_varactor
+    lassign [nfet XM7 0 0 $varactor_finger $varactor_l $varactor_nf] strips b
+    lassign $b x1 y1 x2 y2
+    foreach x $strips { dot via1 $x 0 }
+    set edge [expr {$x2 + 0.4 + 0.65}]
+    rect m2 [expr {-$edge - 0.25}] -0.3 [expr {$edge + 0.25}] 0.3
+    dot via1 [expr {-$edge - 0.25}] 0
+    dot via1 [expr {$edge + 0.25}] 0
+    ring [expr {-$edge - 0.5}] -4 [expr {$edge + 0.5}] 4
+    # gate strap (varp)
+    for {set x [expr {$x1 + 1.5}]} {$x < $x2 - 1} {set x [expr {$x + 4}]} { up3 $x [expr {$y2 - 0.12}] }
+    rect m3 [expr {$x1 + 1}] [expr {$y2 - 0.35}] [expr {$x2 - 1}] [expr {$y2 + 0.25}]
+    # feed resistor: vtune at the bottom, varp at the top
+    set xr [expr {-$edge - 2.6}]
+    place sky130_fd_pr__res_high_po_0p35 XR1 $xr 0 {w 2 l 2 wmax 2 guard 0}
+    up3 $xr 2.0
+    rect m3 [expr {$xr - 0.17}] 1.83 [expr {$x1 + 1.2}] [expr {$y2 + 0.25}]
+    dot via1 $xr -2.0
+    rect m2 [expr {$xr - 1.6}] -2.19 [expr {$xr + 0.19}] -1.81
+    set ::varactor_edge [expr {$xr - 1.6}]
+}
+
+# Bank: the two switches on the axis with plate combs, the plate bias resistors running out
+# from the switches, their pbias lines back across the axis, and the two inverters on the left.
+proc draw_bank {} {
+    global switch0_w switch0_nf switch1_w switch1_nf
+    load vco_core_bank
+    set y10 8.3
+    set y9 15.8
+    set ::bank_rows [list $y10 $y9]
+    foreach {name w nf cy} [list XM10a $switch1_w $switch1_nf $y10 XM9a $switch0_w $switch0_nf $y9] {
+        lassign [nfet $name 0 $cy [expr {double($w) / $nf}] 0.15 $nf] strips b
+        # plate p on the even strips, plate n on the odd ones
+        foreach x [every $strips 0] { dot via1 $x [expr {$cy + 1.2}] }
+        foreach x [every $strips 1] { dot via1 $x [expr {$cy - 1.2}] }
+        rect m2 -5.5 [expr {$cy + 0.9}] [expr {[lindex $strips end] + 0.16}] [expr {$cy + 1.5}]
+        rect m2 [expr {[lindex $strips 1] - 0.16}] [expr {$cy - 1.5}] 5.5 [expr {$cy - 0.9}]
+        dot via2 -5.2 [expr {$cy + 1.2}]
+        dot via2 5.2 [expr {$cy - 1.2}]
+        # gate from the bit line, on the west end of the bottom bar
+        dot via1 -2.0 [expr {[lindex $b 1] + 0.12}]
+    }
+    # plate bias resistors, 50 kohm each, and the plate met3 out to the capacitor straps
+    set drops {}
+    foreach {cy inner drop pbias} [list $y10 8.0 33.2 0.75 $y9 6.2 18.5 1.75] {
+        set len 50.16
+        place sky130_fd_pr__res_high_po_0p35 R$cy [expr {-$inner - $len / 2}] $cy {l 46 guard 0} 0 1
+        place sky130_fd_pr__res_high_po_0p35 Q$cy [expr {$inner + $len / 2}] $cy {l 46 guard 0} 0 1
+        set end [expr {$inner + 1.08}]
+        set far [expr {$inner + $len - 1.08}]
+        up3 [expr {-$end}] $cy
+        up3 $end $cy
+        rect m3 [expr {-$drop - 0.9}] [expr {$cy - 0.3}] -5.03 [expr {$cy + 1.5}]
+        rect m3 5.03 [expr {$cy - 1.5}] [expr {$drop + 0.9}] [expr {$cy + 0.3}]
+        both m3 [expr {-$drop - 0.9}] [expr {$cy - 0.3}] [expr {-$drop + 0.9}] 20.5
+        # pbias: the far ends drop to their line across the axis
+        foreach x [list [expr {-$far}] $far] {
+            up3 $x $cy
+            rect m3 [expr {$x - 0.175}] [expr {$pbias - 0.17}] [expr {$x + 0.175}] [expr {$cy + 0.17}]
+            dot via2 $x $pbias
+        }
+        rect m2 -66 [expr {$pbias - 0.25}] [expr {$far + 0.19}] [expr {$pbias + 0.25}]
+    }
+    # vss taps beside the switches and over them
+    tap -5.4 19.6 5.4 20.1
+    foreach x {-5.4 5.0} { tap $x 0 [expr {$x + 0.4}] 19.6 }
+    # inverters: pbias is vbank when the bit is low and vss when it is high
+    foreach {k yk line switch} [list 1 4.35 0.75 $y10 0 11.85 1.75 $y9] {
+        lassign [mos pfet_01v8_lvt XM1${k}b -66 $yk 1 0.35 1] ps pb
+        lassign [nfet XM1${k}c -61.5 $yk 1 0.15 1] ns nb
+        rect m1 [expr {[lindex $pb 2] + 0.17}] [expr {$yk - 0.115}] [expr {[lindex $nb 0] - 0.17}] [expr {$yk + 0.115}]
+        tap -64.7 [expr {$yk - 1.2}] -64.2 [expr {$yk + 1.0}] nsd nsc
+        rect nwell -67.0 [expr {$yk - 1.45}] -63.9 [expr {$yk + 1.25}]
+        # drains to pbias; the nfet's contacts are too close for vias side by side
+        set yd [expr {$yk - 0.25}]
+        set ys [expr {$yk + 0.25}]
+        dot via1 [lindex $ps 1] $yd
+        dot via1 [lindex $ns 0] $yd
+        rect m2 [lindex $ps 1] [expr {$yd - 0.16}] [lindex $ns 0] [expr {$yd + 0.16}]
+        set xj [expr {$k ? -63.6 : -62.9}]
+        dot via2 $xj $yd
+        rect m3 [expr {$xj - 0.175}] [expr {$line - 0.17}] [expr {$xj + 0.175}] [expr {$yd + 0.17}]
+        dot via2 $xj $line
+        # nfet source to the tap, pfet source to vbank, tap to vdd
+        dot via1 [lindex $ns 1] $ys
+        dot via1 -59.55 $ys
+        rect m2 [lindex $ns 1] [expr {$ys - 0.16}] -59.55 [expr {$ys + 0.16}]
+        dot via1 [lindex $ps 0] $ys
+        rect m2 -72 [expr {$ys - 0.16}] [lindex $ps 0] [expr {$ys + 0.16}]
+        dot via1 -64.45 [expr {$yk - 0.85}]
+        rect m2 -72 [expr {$yk - 1.01}] -64.45 [expr {$yk - 0.69}]
+        # gate: in from the left on the pfet top bar, out to the switch from the nfet top bar
+        set yb [expr {[lindex $pb 3] - 0.12}]
+        dot via1 -66 $yb
+        rect m2 -72 [expr {$yb - 0.16}] -66 [expr {$yb + 0.16}]
+        dot via1 -61.5 $yb
+        rect m2 -61.5 [expr {$yb - 0.22}] -2.0 [expr {$yb + 0.22}]
+    }
+    tap -59.8 -1.0 -59.3 14.0
+}
+
+# DRC of one cell alone in Magic's full rules, flattened as signoff judges it
+proc check {cell} {
+    load $cell
+    select top cell
+    flatten -nolabels flat_$cell
+    load flat_$cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        puts "  $cell: [llength $boxes] x $why"
+        if {[info exists ::env(DRC_SHOW)]} { foreach b [lrange $boxes 0 5] { puts "     [lmap v $b {expr {$v / 200.0}}]" } }
+        incr count [llength $boxes]
+    }
+    puts "DRC $cell $count"
+    load $cell
+    cellname delete flat_$cell
+    return $count
+}
+
+draw_pair
+check vco_core_pair
+draw_tail
+check vco_core_tail
+draw_caps
+check vco_core_caps
+draw_varactor
+check vco_core_varactor
+draw_bank
+check vco_core_bank
+
+cellname delete (UNNAMED)
+writeall force
+foreach cell {vco_core_pair vco_core_tail vco_core_caps vco_core_varactor vco_core_bank} {
+    load $cell
+    gds write $cell.gds
+}
+quit -noprompt
