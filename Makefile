@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := vco_core bias tail_filter follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XHOME := build/xhome
@@ -17,7 +18,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
+.PHONY: all setup netlist layout typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
 
 all: netlist
 
@@ -36,6 +37,14 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
 	  --tcl 'set undo_type memory' $<
 	@test -s $@
+
+layout: build/vco_core.mag
+
+build/vco_core.mag: layout/vco_core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { grep -v '^Diagnostic' build/layout.log | tail -20; exit 1; }
+	@grep -E '^(DRC vco_core|RAIL) ' build/layout.log
 
 typ: setup netlist
 	signoff sim $(CONFIG) osc --corner tt > build/typ.log || { cat build/typ.log; exit 1; }
@@ -61,7 +70,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Pending:"; cat signoff/pending
 

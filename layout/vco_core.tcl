@@ -20,9 +20,14 @@ set switch0_nf 8
 set switch1_w 90
 set switch1_nf 16
 
+# Width of each tank rail's landing for the inductor at the top edge
+set pin_width 30
+
 drc off
 crashbackups stop
+# Magic would read a cell of the same name back from an older run and paint over it
 cd build
+file delete {*}[glob -nocomplain *.mag]
 
 # Painting and vias, in um on the 5 nm grid
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -93,14 +98,19 @@ proc place {kind name cx cy params {flip 0} {turn 0}} {
     return [lmap v [box values] {expr {$v / 200.0}}]
 }
 
+# Contact pitch of the generator's fingers: the gate pads of short fingers alternate and need 0.48 um
+proc pitch {l nf} {
+    set p [expr {$l + 0.29}]
+    if {$nf > 1 && $p < 0.48} { set p 0.48 }
+    return $p
+}
+
 # A MOS of nf fingers of width w, centred at cx cy, with its gate pads tied in a met1 ring.
 # Returns {x of each source and drain strip} {box}.
 proc mos {kind name cx cy w l nf} {
     set b [place sky130_fd_pr__$kind $name $cx $cy [list w $w l $l nf $nf guard 0]]
     lassign $b x1 y1 x2 y2
-    # contact pitch: the gate pads of short fingers alternate and need 0.48 um
-    set pitch [expr {$l + 0.29}]
-    if {$nf > 1 && $pitch < 0.48} { set pitch 0.48 }
+    set pitch [pitch $l $nf]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$cx + ($k - $nf / 2.0) * $pitch}] }
     rect m1 [expr {$x1 - 0.4}] [expr {$y2 - 0.28}] [expr {$x2 + 0.4}] [expr {$y2 + 0.04}]
@@ -167,12 +177,13 @@ proc draw_pair {} {
         # straps
         rect m3 -12.5 [expr {$cy + 0.35}] 12.5 [expr {$cy + 2.45}]
         rect m3 -12.5 [expr {$cy - 2.45}] 12.5 [expr {$cy - 0.35}]
-        if {$upper eq "tankp"} {
-            via via3 -12.3 [expr {$cy + 0.4}] -0.6 [expr {$cy + 1.16}]
-            via via3 0.6 [expr {$cy - 1.16}] 12.3 [expr {$cy - 0.4}]
-        } else {
-            via via3 0.6 [expr {$cy + 0.4}] 12.3 [expr {$cy + 1.16}]
-            via via3 -12.3 [expr {$cy - 1.16}] -0.6 [expr {$cy - 0.4}]
+        # via3 from each strap to the met4 half of its own side, in two rows between its via2
+        set side [expr {$upper eq "tankp" ? -1 : 1}]
+        foreach {y1 y2} {0.4 1.16 1.62 1.94} {
+            set xa [expr {$side * 0.6}]
+            set xb [expr {$side * 12.3}]
+            via via3 [expr {min($xa, $xb)}] [expr {$cy + $y1}] [expr {max($xa, $xb)}] [expr {$cy + $y2}]
+            via via3 [expr {min(-$xa, -$xb)}] [expr {$cy - $y2}] [expr {max(-$xa, -$xb)}] [expr {$cy - $y1}]
         }
         # dummies, every terminal on vss under one met1 plate tied to the guard ring
         foreach side {-1 1} {
@@ -205,10 +216,7 @@ proc draw_tail {} {
     set edge 2.09
     set cells {}
     foreach side {-1 1} {
-        set probe [nfet XM4_$side 0 -40 $tail_finger $tail_l $half]
-        lassign [lindex $probe 1] x1 y1 x2 y2
-        delete_cell XM4_$side
-        set w [expr {$x2 - $x1}]
+        set w [expr {$half * [pitch $tail_l $half] + 0.29}]
         lassign [nfet XM4_$side [expr {$side * ($edge + $w / 2)}] 0 $tail_finger $tail_l $half] strips b
         foreach x [every $strips 0] { dot via1 $x -1.2 }
         foreach x [every $strips 1] { dot via1 $x 1.2 }
@@ -282,10 +290,6 @@ proc draw_tail {} {
     ring [expr {-$ring_x - 0.5}] -4.4 [expr {$ring_x + 0.5}] $top
 }
 
-proc delete_cell {name} {
-    select cell $name
-    delete
-}
 
 # Mirrored MIMs of side w: the left one (top plate on tankp) has its box's east edge at x2
 # and its bottom-plate contact turned west, the right one is its image. Returns the left box.
@@ -312,25 +316,35 @@ proc draw_caps {} {
     set c6 [mim_twin XC6a XC6b -12.5 0 $mim_bit0]
     set c8 [mim_twin XC8a XC8b -12.5 [expr {$top - $mim_bit1 - 0.4}] $mim_bit1]
     set c1 [mim_twin XC1 XC2 -38.5 [expr {$top - $mim_coupling - 0.4}] $mim_coupling]
-    set ::caps [dict create C1 $c1 C8a $c8 C6a $c6 top $top]
+    lassign $c1 c1x1 c1y1 c1x2
+    lassign $c8 c8x1 c8y1 c8x2
+    lassign $c6 c6x1 c6y1 c6x2 c6y2
+    set ::caps [dict create C1 $c1 C8a $c8 C6a $c6 top $top h $h]
 
-    # met4 bridges between top plates, and down to the band below
-    lassign $c8 x1 y1
-    both m4 -13.0 [expr {$top - $h + 0.4}] -8.8 [expr {$top - 0.4}]
+    # met4 bridges between top plates, up to the margin and down to the band below
+    both m4 -13.0 [expr {$top - $h + 0.4}] -8.8 [expr {$top + 1.0}]
     both m4 -13.0 -1.0 -8.8 [expr {$h - 0.4}]
-    both m4 [expr {[lindex $c6 0] + 1.9}] [expr {[lindex $c6 3] - 0.5}] -13.0 [expr {$y1 + 0.5}]
-    both m4 [expr {[lindex $c6 0] + 1.9}] -1.0 -13.0 0.5
-    both m4 [expr {[lindex $c1 0] + 1.9}] -1.0 [expr {[lindex $c1 2] - 0.4}] [expr {[lindex $c1 1] + 0.5}]
-    # met4 margin along the top for via4
-    both m4 [expr {[lindex $c1 0] + 1.9}] [expr {$top + 0.4}] -1.0 [expr {$top + 2.8}]
+    both m4 [expr {$c6x1 + 1.9}] [expr {$c6y2 - 0.5}] -13.0 [expr {$c8y1 + 0.5}]
+    both m4 [expr {$c6x1 + 1.9}] -1.0 -13.0 0.5
+    both m4 [expr {$c1x1 + 1.9}] -1.0 [expr {$c1x2 - 0.4}] [expr {$c1y1 + 0.5}]
+    both m4 [expr {$c1x1 + 1.9}] [expr {$top - 0.5}] [expr {$c1x2 - 0.4}] [expr {$top + 1.0}]
+    both m4 [expr {$c8x1 + 1.9}] [expr {$top - 0.5}] -13.0 [expr {$top + 1.0}]
+    both m4 [expr {$c1x1 + 1.9}] [expr {$top + 0.4}] -1.0 [expr {$top + 4.4}]
+    # The fixed MIMs' bottom plates reach their rail through one via3 column only, so each
+    # gets a met3 tongue with a via3 array: C5's to the south on tankp, C4's to the north on tankn.
+    rect m3 -8.8 -3.0 -1.3 0.2
+    via via3 -8.6 -2.8 -1.5 -0.4
+    rect m4 -8.8 -3.0 -1.0 -0.2
+    rect m3 1.3 [expr {$top - 0.2}] 8.8 [expr {$top + 1.8}]
+    via via3 1.5 [expr {$top + 0.5}] 8.6 [expr {$top + 1.7}]
 
-    # via4 outside every MIM contact
-    both via4 [expr {[lindex $c1 0] + 2.0}] [expr {$top + 0.5}] -1.25 [expr {$top + 2.7}]
+    # via4 beside every MIM contact
+    both via4 [expr {$c1x1 + 2.0}] [expr {$top + 2.0}] -1.25 [expr {$top + 4.3}]
     both via4 -12.5 [expr {$top - $h + 1.0}] -9.3 [expr {$top - 1.0}]
     both via4 -12.5 0.2 -9.3 [expr {$h - 1.0}]
-    both via4 [expr {[lindex $c6 0] + 2.0}] [expr {[lindex $c6 3] + 0.2}] -13.1 [expr {$y1 - 0.2}]
+    both via4 [expr {$c6x1 + 2.0}] [expr {$c6y2 + 0.2}] -13.1 [expr {$c8y1 - 0.2}]
 
-    both m5 [expr {[lindex $c1 0] + 1.8}] -1.0 -1.0 [expr {$top + 2.9}]
+    both m5 [expr {$c1x1 + 1.8}] -1.0 -1.0 [expr {$top + 4.5}]
 }
 
 # One varactor with its feed resistor, drawn for the tankp side; the tankn side is its mirror
@@ -349,13 +363,13 @@ proc draw_varactor {} {
     # gate strap (varp)
     for {set x [expr {$x1 + 1.5}]} {$x < $x2 - 1} {set x [expr {$x + 4}]} { up3 $x [expr {$y2 - 0.12}] }
     rect m3 [expr {$x1 + 1}] [expr {$y2 - 0.35}] [expr {$x2 - 1}] [expr {$y2 + 0.25}]
-    # feed resistor: vtune at the bottom, varp at the top
+    # feed resistor: vtune at the bottom, varp at the top; it sits 0.5 um high to clear the tail ring
     set xr [expr {-$edge - 2.6}]
-    place sky130_fd_pr__res_high_po_0p35 XR1 $xr 0 {w 2 l 2 wmax 2 guard 0}
-    up3 $xr 2.0
-    rect m3 [expr {$xr - 0.17}] 1.83 [expr {$x1 + 1.2}] [expr {$y2 + 0.25}]
-    dot via1 $xr -2.0
-    rect m2 [expr {$xr - 1.6}] -2.19 [expr {$xr + 0.19}] -1.81
+    place sky130_fd_pr__res_high_po_0p35 XR1 $xr 0.5 {w 2 l 2 wmax 2 guard 0}
+    up3 $xr 2.5
+    rect m3 [expr {$xr - 0.17}] 2.33 [expr {$x1 + 1.2}] [expr {$y2 + 0.25}]
+    dot via1 $xr -1.5
+    rect m2 [expr {$xr - 1.6}] -1.69 [expr {$xr + 0.19}] -1.31
     set ::varactor_edge [expr {$xr - 1.6}]
 }
 
@@ -401,15 +415,19 @@ proc draw_bank {} {
         rect m2 -66 [expr {$pbias - 0.25}] [expr {$far + 0.19}] [expr {$pbias + 0.25}]
     }
     # vss taps beside the switches and over them
+    # taps of different cells never overlap, since their contact arrays would not line up
     tap -5.4 19.6 5.4 20.1
-    foreach x {-5.4 5.0} { tap $x 0 [expr {$x + 0.4}] 19.6 }
+    foreach x {-5.4 5.0} {
+        tap $x 0.8 [expr {$x + 0.4}] 19.6
+        rect m1 $x 0 [expr {$x + 0.4}] 0.8
+    }
     # inverters: pbias is vbank when the bit is low and vss when it is high
     foreach {k yk line switch} [list 1 4.35 0.75 $y10 0 11.85 1.75 $y9] {
         lassign [mos pfet_01v8_lvt XM1${k}b -66 $yk 1 0.35 1] ps pb
         lassign [nfet XM1${k}c -61.5 $yk 1 0.15 1] ns nb
         rect m1 [expr {[lindex $pb 2] + 0.17}] [expr {$yk - 0.115}] [expr {[lindex $nb 0] - 0.17}] [expr {$yk + 0.115}]
-        tap -64.7 [expr {$yk - 1.2}] -64.2 [expr {$yk + 1.0}] nsd nsc
-        rect nwell -67.0 [expr {$yk - 1.45}] -63.9 [expr {$yk + 1.25}]
+        tap -67.8 [expr {$yk - 1.2}] -67.3 [expr {$yk + 1.0}] nsd nsc
+        rect nwell -68.1 [expr {$yk - 1.45}] -65.2 [expr {$yk + 1.25}]
         # drains to pbias; the nfet's contacts are too close for vias side by side
         set yd [expr {$yk - 0.25}]
         set ys [expr {$yk + 0.25}]
@@ -426,8 +444,8 @@ proc draw_bank {} {
         rect m2 [lindex $ns 1] [expr {$ys - 0.16}] -59.55 [expr {$ys + 0.16}]
         dot via1 [lindex $ps 0] $ys
         rect m2 -72 [expr {$ys - 0.16}] [lindex $ps 0] [expr {$ys + 0.16}]
-        dot via1 -64.45 [expr {$yk - 0.85}]
-        rect m2 -72 [expr {$yk - 1.01}] -64.45 [expr {$yk - 0.69}]
+        dot via1 -67.55 [expr {$yk - 0.85}]
+        rect m2 -72 [expr {$yk - 1.01}] -67.55 [expr {$yk - 0.69}]
         # gate: in from the left on the pfet top bar, out to the switch from the nfet top bar
         set yb [expr {[lindex $pb 3] - 0.12}]
         dot via1 -66 $yb
@@ -436,6 +454,180 @@ proc draw_bank {} {
         rect m2 -61.5 [expr {$yb - 0.22}] -2.0 [expr {$yb + 0.22}]
     }
     tap -59.8 -1.0 -59.3 14.0
+}
+
+# Place a piece with its own origin at x y; flip mirrors it about that origin
+proc put {cell x y {flip 0}} {
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $cell h child 0 0 parent [i $x]i [i $y]i
+    } else {
+        getcell $cell child 0 0 parent [i $x]i [i $y]i
+    }
+}
+
+# Label a port on metal over x1 y1 x2 y2
+proc pin {name layer x1 y1 x2 y2 index {use signal}} {
+    box values [i $x1]i [i $y1]i [i $x2]i [i $y2]i
+    label $name c $layer
+    select area label
+    port make $index
+    port class inout
+    port use $use
+}
+
+# The core: tail at the bottom, the pair on it with the varactors beside it, the bank above
+# and the capacitors at the top edge where the inductor lands.
+proc draw_core {} {
+    global rail
+    load vco_core
+    set yt 10
+    set yp [expr {$yt + 19.12}]
+    set yv [expr {$yt + 16.18}]
+    set yb [expr {$yp + 6.44}]
+    set yc [expr {$yb + 21.5}]
+    set top [expr {$yc + [dict get $::caps top] + 4.5}]
+    set xv 41.95
+    put vco_core_tail 0 $yt
+    put vco_core_pair 0 $yp
+    put vco_core_varactor [expr {-$xv}] $yv
+    put vco_core_varactor $xv $yv 1
+    put vco_core_bank 0 $yb
+    put vco_core_caps 0 $yc
+
+    # tank rails: met4 and met5 from the pair to the capacitors, met5 over the capacitors
+    set trunk 72.5
+    both m4 -$trunk [expr {$yp - 6}] -1.0 [expr {$yc - 0.5}]
+    both m5 -$trunk [expr {$yp - 6}] -1.0 [expr {$yc - 0.5}]
+    both via4 [expr {0.2 - $trunk}] [expr {$yp - 5.8}] -1.2 [expr {$yc - 3.4}]
+
+    # plate straps from the bank up to the bottom plates, varp down to the varactors
+    foreach x {18.5 33.2} { both m3 [expr {-$x - 0.9}] [expr {$yb + 20.0}] [expr {-$x + 0.9}] [expr {$yc + 19.5 * ($x > 30) + 0.6}] }
+    both m3 -46.0 [expr {$yv + 2.6}] -44.0 [expr {$yc + 1.0}]
+
+    # vss: the tail ring down to a rail along the bottom, the inverter tap down to the varactor ring
+    rect m1 -84 0.5 84 2.5
+    rect m1 -15.555 [expr {$yt + 11.38}] 15.555 [expr {$yp - 6.44}]
+    both m1 -67.345 [expr {$yt + 11.38}] -16.555 [expr {$yv - 3.5}]
+    foreach x {-60 -40 30 50} { rect m1 [expr {$x - 0.5}] 2.5 [expr {$x + 0.5}] [expr {$yt - 4.0}] }
+    rect m1 -59.8 [expr {$yv + 3.5}] -59.3 [expr {$yb - 0.5}]
+    # vdd rail
+    rect m2 -84 2.9 84 3.7
+
+    # tail pins down to the bottom edge
+    foreach x {-20 0} {
+        dot via2 $x [expr {$yt - 5.7}]
+        rect m3 [expr {$x - 0.175}] 0 [expr {$x + 0.175}] [expr {$yt - 5.53}]
+    }
+    rect m3 -14.175 0 -13.825 [expr {$yt - 5.8}]
+
+    # bank controls up the left edge: b0, b1, vbank, vdd
+    set yk1 [expr {$yb + 4.35}]
+    set yk0 [expr {$yb + 11.85}]
+    set controls [list -74 b0 [list [expr {$yk0 + 0.82}]] -75.5 b1 [list [expr {$yk1 + 0.82}]] \
+        -77 vbank [list [expr {$yk1 + 0.25}] [expr {$yk0 + 0.25}]] -78.5 vdd [list [expr {$yk1 - 0.85}] [expr {$yk0 - 0.85}]]]
+    foreach {x name stubs} $controls {
+        set bottom [expr {$name eq "vdd" ? 2.95 : 0}]
+        rect m3 [expr {$x - 0.175}] $bottom [expr {$x + 0.175}] [expr {[lindex $stubs end] + 0.17}]
+        foreach y $stubs {
+            rect m2 [expr {$x - 0.19}] [expr {$y - 0.16}] -71.9 [expr {$y + 0.16}]
+            dot via2 $x $y
+        }
+    }
+    dot via2 -78.5 3.3
+
+    # vtune: up both edges to the feed resistors, joined under the tail in met4
+    set yr [expr {$yv - 1.5}]
+    foreach side {-1 1} {
+        set x [expr {$side * 82}]
+        rect m3 [expr {$x - 0.175}] [expr {$side < 0 ? 0 : 3.0}] [expr {$x + 0.175}] [expr {$yr + 0.17}]
+        dot via2 $x $yr
+        set inner [expr {$side * ($xv - $::varactor_edge)}]
+        rect m2 [expr {min($x, $inner)}] [expr {$yr - 0.19}] [expr {max($x, $inner)}] [expr {$yr + 0.19}]
+        via via3 [expr {$x - 0.3}] 3.2 [expr {$x + 0.3}] 3.8
+    }
+    rect m4 -82.4 3.0 82.4 4.0
+
+    # ports, in the schematic's order
+    set w [expr {$::pin_width}]
+    pin tankp m5 [expr {-1.0 - $w}] [expr {$top - 1.0}] -1.0 $top 1
+    pin tankn m5 1.0 [expr {$top - 1.0}] [expr {1.0 + $w}] $top 2
+    pin vtune m3 -82.175 0 -81.825 0.5 3
+    pin b1 m3 -75.675 0 -75.325 0.5 4
+    pin b0 m3 -74.175 0 -73.825 0.5 5
+    pin ref m3 -0.175 0 0.175 0.5 6
+    pin gate m3 -20.175 0 -19.825 0.5 7
+    pin casc m3 -14.175 0 -13.825 0.5 8
+    pin vbank m3 -77.175 0 -76.825 0.5 9
+    pin vdd m2 -84 2.9 84 3.7 10 power
+    pin vss m1 -84 0.5 84 2.5 11 ground
+    set rail [dict create yp $yp yc $yc top $top trunk $trunk]
+}
+
+# Tank rail resistance (T1), from the drawn geometry and the kit's sheet and via resistances
+# (ohm per square, ohm per cut, as in Magic's extraction rules). Each path starts at the
+# inductor's landing at the top edge: down or across the met5 over the capacitors, down the
+# stacked met4 and met5 to the pair, then through the vias into the strap or plate. Spreading
+# inside a plate fed from one edge counts as a third of a square.
+array set sheet {m3 0.047 m4 0.047 m5 0.029}
+array set per_cut {via3 3.41 via4 0.38 mimcc 4.5}
+array set grid {via3 {0.06 0.2 0.4} via4 {0.19 0.8 1.6} mimcc {0.06 0.2 0.4}}
+
+proc cuts {kind w h} {
+    lassign $::grid($kind) border size pitch
+    set nx [expr {int(floor(($w - 2 * $border - $size) / $pitch)) + 1}]
+    set ny [expr {int(floor(($h - 2 * $border - $size) / $pitch)) + 1}]
+    return [expr {max($nx, 0) * max($ny, 0)}]
+}
+
+proc vias {kind n} { return [expr {$::per_cut($kind) / double($n)}] }
+
+proc report_rails {} {
+    global rail sheet pin_width mim_coupling mim_fixed mim_bit0 mim_bit1
+    set r5 $sheet(m5)
+    set r45 [expr {$sheet(m4) * $sheet(m5) / ($sheet(m4) + $sheet(m5))}]
+    set top [dict get $rail top]
+    set yc [dict get $rail yc]
+    set yp [dict get $rail yp]
+    set band [expr {$top - $yc}]
+    set w $pin_width
+    set caps $::caps
+    set ctop [dict get $caps top]
+    set h [dict get $caps h]
+    lassign [dict get $caps C1] c1x1 c1y1 c1x2
+    lassign [dict get $caps C8a] c8x1 c8y1 c8x2
+    lassign [dict get $caps C6a] c6x1 c6y1 c6x2 c6y2
+    # the pair's met4 half is 12.1 um wide; the trunk narrows to it from the landing
+    set wp 12.1
+    set pair_cuts [expr {4 * [cuts via3 11.7 0.76] + 4 * [cuts via3 11.7 0.32]}]
+    set to_pair [expr {$r5 * $band / $w + $r45 * ($yc - $yp) / ($w - $wp) * log($w / $wp) \
+        + [vias via3 [expr {$pair_cuts / 2}]]}]
+    set plate [expr {$sheet(m4) / 3.0}]
+    set bottom_plate [expr {$sheet(m3) / 3.0}]
+    set strip [cuts via3 0.32 [expr {$h - 0.28}]]
+    set full_c1 [cuts mimcc [expr {$mim_coupling - 0.4}] [expr {$mim_coupling - 0.4}]]
+    set full_c8 [cuts mimcc [expr {$mim_bit1 - 0.4}] [expr {$mim_bit1 - 0.4}]]
+    set full_c6 [cuts mimcc [expr {$mim_bit0 - 0.4}] [expr {$mim_bit0 - 0.4}]]
+    set part [cuts mimcc [expr {0.45 * ($mim_fixed - 0.4)}] [expr {$mim_fixed - 0.4}]]
+    set across [expr {(($c1x1 + $c1x2) / -2.0 - 1.0 - $w) / $band}]
+    set bridge [cuts via4 [expr {-13.1 - $c6x1 - 2.0}] [expr {$c8y1 - $c6y2 - 0.4}]]
+    set side_bridge [cuts via4 3.2 [expr {$h - 1.2}]]
+    set paths [list \
+        "the pair" $to_pair \
+        "C1 top plate" [expr {$r5 * $across + [vias via4 [cuts via4 [expr {$c1x2 - $c1x1 - 2.0}] 2.3]] + $plate + [vias mimcc $full_c1]}] \
+        "C8a top plate" [expr {[vias via4 [cuts via4 [expr {$c8x2 - $c8x1}] 2.3]] + $plate + [vias mimcc $full_c8]}] \
+        "C6a top plate" [expr {$r5 * ($ctop - $c6y2) / $w + [vias via4 $bridge] + $plate + [vias mimcc $full_c6]}] \
+        "C4 top plate" [expr {[vias via4 [expr {[cuts via4 11.75 2.3] + $side_bridge}]] + $plate + [vias mimcc $part]}] \
+        "C5 bottom plate" [expr {$r5 * $band / $w + [vias via3 [expr {$strip + [cuts via3 7.1 2.4]}]] + $bottom_plate}] \
+        "C5 top plate (tankn)" [expr {$r5 * ($ctop - $h / 2) / $w + [vias via4 $side_bridge] + $plate + [vias mimcc $part]}] \
+        "C4 bottom plate (tankn)" [expr {[vias via3 [expr {$strip + [cuts via3 7.1 1.2]}]] + $bottom_plate}]]
+    set worst 0
+    foreach {what r} $paths {
+        puts [format "RAIL to %-24s %.4f ohm" $what $r]
+        set worst [expr {max($worst, $r)}]
+    }
+    puts [format "RAIL worst %.4f ohm a side, limit 0.1" $worst]
+    if {$worst > 0.1} { error "tank rail resistance [format %.3f $worst] ohm exceeds 0.1 ohm a side" }
 }
 
 # DRC of one cell alone in Magic's full rules, flattened as signoff judges it
@@ -451,30 +643,30 @@ proc check {cell} {
     set count 0
     foreach {why boxes} [drc listall why] {
         puts "  $cell: [llength $boxes] x $why"
-        if {[info exists ::env(DRC_SHOW)]} { foreach b [lrange $boxes 0 5] { puts "     [lmap v $b {expr {$v / 200.0}}]" } }
+        foreach b [lrange $boxes 0 2] { puts "     at [lmap v $b {expr {$v / 200.0}}] um" }
         incr count [llength $boxes]
     }
     puts "DRC $cell $count"
     load $cell
     cellname delete flat_$cell
-    return $count
+    if {$count} { error "$cell has $count DRC errors" }
 }
 
-draw_pair
-check vco_core_pair
-draw_tail
-check vco_core_tail
-draw_caps
-check vco_core_caps
-draw_varactor
-check vco_core_varactor
-draw_bank
-check vco_core_bank
-
-cellname delete (UNNAMED)
-writeall force
-foreach cell {vco_core_pair vco_core_tail vco_core_caps vco_core_varactor vco_core_bank} {
-    load $cell
-    gds write $cell.gds
+# Magic ends a script that fails with status 0, so every error is caught and exits 1
+if {[catch {
+    foreach piece {pair tail caps varactor bank} {
+        draw_$piece
+        check vco_core_$piece
+    }
+    draw_core
+    check vco_core
+    report_rails
+    cellname delete (UNNAMED)
+    writeall force
+    load vco_core
+    gds write vco_core.gds
+} problem]} {
+    puts stderr "layout/vco_core.tcl: $problem"
+    exit 1
 }
 quit -noprompt
