@@ -153,19 +153,3 @@ C {devices/lab_pin.sym} 1580 1040 0 0 {name=l90 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {on plates at vss} 1560 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1040 0 0 {name=C20 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 1010 0 0 {name=l93 sig_type=std_logic lab=tankp}
-C {devices/lab_pin.sym} 2000 1070 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {wire estimate} 1960 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1300 0 0 {name=C21 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1270 0 0 {name=l95 sig_type=std_logic lab=tankn}
-C {devices/lab_pin.sym} 0 1330 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {wire estimate} -40 1350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1300 0 0 {name=C22 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1270 0 0 {name=l97 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 400 1330 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {wire estimate} 360 1350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1300 0 0 {name=C23 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1270 0 0 {name=l99 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 800 1330 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {wire estimate} 760 1350 0 0 0.2 0.2 {}
