@@ -18,7 +18,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
+.PHONY: all setup netlist layout picture typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
 
 all: netlist
 
@@ -45,6 +45,10 @@ build/vco_core.mag: layout/vco_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout.log 2>&1 \
 	  || { grep -v '^Diagnostic' build/layout.log | tail -20; exit 1; }
 	@grep -E '^(DRC vco_core|RAIL) ' build/layout.log
+
+# the committed picture; KLayout's Python module is in $(PYTHON_EXE)
+picture: layout
+	$${PYTHON_EXE:-python3} layout/picture.py build/vco_core.gds doc/vco_core_layout.png
 
 typ: setup netlist
 	signoff sim $(CONFIG) osc --corner tt > build/typ.log || { cat build/typ.log; exit 1; }
