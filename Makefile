@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := vco_core bias tail_filter follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # cells that a configuration does not list, as whole subcircuits for its decks
@@ -19,7 +20,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
+.PHONY: all setup netlist layout picture typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
 
 all: netlist
 
@@ -45,6 +46,18 @@ build/netlist/subckt/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $*' $@
 
+layout: build/vco_core.mag
+
+build/vco_core.mag: layout/vco_core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { grep -v '^Diagnostic' build/layout.log | tail -20; exit 1; }
+	@grep -E '^(DRC vco_core|RAIL) ' build/layout.log
+
+# the committed picture; KLayout's Python module is in $(PYTHON_EXE)
+picture: layout
+	$${PYTHON_EXE:-python3} layout/picture.py build/vco_core.gds doc/vco_core_layout.png
+
 typ: setup netlist
 	signoff sim $(CONFIG) osc --corner tt > build/typ.log || { cat build/typ.log; exit 1; }
 	cat build/signoff/tamedtank.sim.osc/spec/osc/tt/post.log
@@ -69,7 +82,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Pending:"; cat signoff/pending
 
