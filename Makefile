@@ -18,7 +18,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout picture typ wake tune wakefull pulses test pytest signoff pex model datasheet clean
+.PHONY: all setup netlist layout picture pex pex-rc typ wake tune wakefull pulses test pytest signoff model datasheet clean
 
 all: netlist
 
@@ -78,7 +78,16 @@ signoff: setup netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Pending:"; cat signoff/pending
 
-pex model datasheet:
+# the core alone, then every bench of the main configuration on its extraction
+pex: setup netlist layout
+	signoff run signoff/vco_core.toml
+	signoff run $(CONFIG)
+
+# one resistance extraction of the core against the capacitance one, outside CI
+pex-rc: setup netlist layout
+	$(PYTHON) scripts/pex_rc_record.py runs/pex-rc.md
+
+model datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
 
 clean:
