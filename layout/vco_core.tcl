@@ -2,7 +2,7 @@
 
 # Device sizes, as in xschem/vco_core.sch
 set mim_coupling 38
-set mim_fixed 18.2
+set mim_fixed 16.5
 set mim_bit0 13.97
 set mim_bit1 19.79
 set pair_finger 5
@@ -311,7 +311,8 @@ proc draw_caps {} {
     # the top plate contact covers the west 45 % of C4 and the east 45 % of C5
     set params [list w $mim_fixed l $mim_fixed ccov +45]
     place sky130_fd_pr__cap_mim_m3_1 XC5 -0.73 [expr {$h / 2}] $params 1
-    set top [expr {2 * $h + 1.5}]
+    # the bank bits stack beside the fixed MIMs with 1.6 um between them (capm.11)
+    set top [expr {max(2 * $h + 1.5, $mim_bit0 + $mim_bit1 + 2.4)}]
     place sky130_fd_pr__cap_mim_m3_1 XC4 0.73 [expr {$top - $h / 2}] $params
     set c6 [mim_twin XC6a XC6b -12.5 0 $mim_bit0]
     set c8 [mim_twin XC8a XC8b -12.5 [expr {$top - $mim_bit1 - 0.4}] $mim_bit1]
@@ -322,8 +323,10 @@ proc draw_caps {} {
     set ::caps [dict create C1 $c1 C8a $c8 C6a $c6 top $top h $h]
 
     # met4 bridges between top plates, up to the margin and down to the band below
-    both m4 -13.0 [expr {$top - $h + 0.4}] -8.8 [expr {$top + 1.0}]
-    both m4 -13.0 -1.0 -8.8 [expr {$h - 0.4}]
+    # they reach 0.5 um into the fixed MIMs' boxes, whose outer edges move with their size
+    set inner [expr {1.23 - ($mim_fixed + 1.86) / 2}]
+    both m4 -13.0 [expr {$top - $h + 0.4}] $inner [expr {$top + 1.0}]
+    both m4 -13.0 -1.0 $inner [expr {$h - 0.4}]
     both m4 [expr {$c6x1 + 1.9}] [expr {$c6y2 - 0.5}] -13.0 [expr {$c8y1 + 0.5}]
     both m4 [expr {$c6x1 + 1.9}] -1.0 -13.0 0.5
     both m4 [expr {$c1x1 + 1.9}] -1.0 [expr {$c1x2 - 0.4}] [expr {$c1y1 + 0.5}]
@@ -388,8 +391,14 @@ proc draw_bank {} {
         foreach x [every $strips 1] { dot via1 $x [expr {$cy - 1.2}] }
         rect m2 -5.5 [expr {$cy + 0.9}] [expr {[lindex $strips end] + 0.16}] [expr {$cy + 1.5}]
         rect m2 [expr {[lindex $strips 1] - 0.16}] [expr {$cy - 1.5}] 5.5 [expr {$cy - 0.9}]
-        dot via2 -5.2 [expr {$cy + 1.2}]
-        dot via2 5.2 [expr {$cy - 1.2}]
+        # each plate bus reaches its met3 strap through a row of via2 along its whole length,
+        # because one cut put several ohms in series with the bank
+        set east [expr {[lindex $strips end] + 0.16}]
+        set west [expr {[lindex $strips 1] - 0.16}]
+        rect m3 -5.5 [expr {$cy + 0.9}] $east [expr {$cy + 1.5}]
+        rect m3 $west [expr {$cy - 1.5}] 5.5 [expr {$cy - 0.9}]
+        for {set x -5.2} {$x < $east - 0.25} {set x [expr {$x + 0.6}]} { dot via2 $x [expr {$cy + 1.2}] }
+        for {set x 5.2} {$x > $west + 0.25} {set x [expr {$x - 0.6}]} { dot via2 $x [expr {$cy - 1.2}] }
         # gate from the bit line, on the west end of the bottom bar
         dot via1 -2.0 [expr {[lindex $b 1] + 0.12}]
     }

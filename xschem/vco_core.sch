@@ -78,11 +78,11 @@ C {devices/lab_pin.sym} 2020 230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l40 sig_type=std_logic lab=varn}
 C {devices/lab_pin.sym} 2020 290 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 260 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C4 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C4 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 490 0 0 {name=l45 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} 400 550 0 0 {name=l46 sig_type=std_logic lab=tankn}
 T {fixed, plates swapped for symmetry} 360 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=C5 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=C5 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 490 0 0 {name=l47 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 800 550 0 0 {name=l48 sig_type=std_logic lab=tankp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=C6a model=cap_mim_m3_1 W=13.97 L=13.97 MF=1 spiceprefix=X}

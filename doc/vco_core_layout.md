@@ -4,7 +4,7 @@ The core (`vco_core`) is drawn by one Magic script, `layout/vco_core.tcl`, from 
 
 ![vco_core](vco_core_layout.png)
 
-The core is 168 um wide and 100 um tall (16,844 um^2), with one vertical axis of symmetry. From the top edge down it holds:
+The core is about 168 um wide and 100 um tall (16,417 um^2 by the sign-off run's area figure), with one vertical axis of symmetry. From the top edge down it holds:
 
 - The capacitors, right at the inductor's landing. The fixed MIMs C4 (upper) and C5 (lower) straddle the axis with their plates swapped: each has its top-plate contact on 45 % of its area, C4's on the tankp side and C5's on the tankn side. The bank MIMs C8a and C6a, and the coupling MIM C1, sit on the tankp side, and their twins on the tankn side are mirror images.
 - The bank: both switches on the axis, M9a above M10a, with their plate combs out to either side. The four plate resistors run out from the switches, and their far ends drop to the two pbias lines, which cross the axis to the bits' inverters on the left.
@@ -19,14 +19,14 @@ Each tank node is one rail of stacked met4 and met5, 71.5 um wide from the pair 
 
 | From the landing to | ohm |
 |---|---|
-| the pair's straps | 0.087 |
-| C1 top plate | 0.051 |
+| the pair's straps | 0.084 |
+| C1 top plate | 0.052 |
 | C8a top plate | 0.047 |
-| C6a top plate | 0.067 |
-| C4 top plate | 0.034 |
-| C5 bottom plate | 0.081 |
-| C5 top plate (tankn) | 0.067 |
-| C4 bottom plate (tankn) | 0.051 |
+| C6a top plate | 0.088 |
+| C4 top plate | 0.036 |
+| C5 bottom plate | 0.079 |
+| C5 top plate (tankn) | 0.068 |
+| C4 bottom plate (tankn) | 0.053 |
 
 The design review (case T1) asks for at most 0.1 ohm a side, and the script fails above that. The fixed MIMs' bottom plates each reached their rail through the generator's single via3 column at first (46 cuts, 0.074 ohm), so each now has a met3 tongue with its own via3 array: C5's under it on tankp, C4's over it on tankn.
 
@@ -42,4 +42,4 @@ The design review (case T1) asks for at most 0.1 ohm a side, and the script fail
 
 ## Checks
 
-`signoff run signoff/vco_core.toml` holds the core alone: Magic's full rules and the kit's KLayout deck, LVS against `xschem/vco_core.sch`, and the extraction that the benches simulate. A planted fault (`tests/faults/pair_group_swapped.patch`) types one group of the pair as the other device, and LVS must catch it. `signoff extract signoff/vco_core.toml vco_core` writes the extracted netlist to `build/extracted/vco_core.spice` in seconds. In `signoff/tamedtank.toml` the core runs from this extraction (parasitics "c"); how far that moves the bands is in the notes (frequency on the extracted core).
+`signoff run signoff/vco_core.toml` holds the core alone: Magic's full rules and the kit's KLayout deck, LVS against `xschem/vco_core.sch`, and the extraction that the benches simulate. A planted fault (`tests/faults/pair_group_swapped.patch`) types one group of the pair as the other device, and LVS must catch it. `make extract` writes Magic's extraction to `build/extracted/vco_core.spice` through `signoff extract`, and merges its parallel fingers into `build/extracted/vco_core_merged.spice`, which both configurations simulate as the core's extraction (notes on simulating the extracted core and on frequency on the extracted core).

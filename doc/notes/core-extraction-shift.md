@@ -1,6 +1,6 @@
 # Frequency on the extracted core
 
-Once the core runs from its layout (parasitics "c"), every band sits about 4 % lower than on the schematic. These are the runs of `signoff sim signoff/tamedtank.toml BENCH --corner CORNER` on this revision, on the extraction unless marked.
+Once the core runs from its layout (parasitics "c"), every band sits about 4 % lower than on the schematic. These are runs of `signoff sim signoff/tamedtank.toml BENCH --corner CORNER` with the fixed MIMs at 18.2 um, before the re-centring below, on Magic's own extraction unless marked.
 
 | Bench and corner | Figure | Schematic | Extracted | Limit |
 |---|---|---|---|---|
@@ -15,8 +15,10 @@ The schematic figure at ss_hot comes from a run that fell back to the schematic 
 
 Most of the extra capacitance is wiring: each tank node gains about 60 fF to vss (the stacked rails over the bank and the varactors), 55 fF to the tail node (the pair's met4 over its source wiring) and 70 fF across the tank. About a third of the shift is a term that Magic's rules add over every MIM: met4 over the top plate counts 0.084 fF/um^2 to the bottom plate, as if the top plate were not between them. A 20 um MIM extracted alone shows it (800 fF device, 35.8 fF beside it between the same two nodes), and it adds about 7 % to each MIM of the core (148 fF beside C1, 53 fF beside C8a).
 
-The fix is to re-centre the MIMs on the extraction, which the layout script allows because every MIM size is a variable at its head, with the sheet changed to match. It has not been done here, because the planted fault `fixed_cap_copied` patches the fixed MIMs' lines of the sheet and would no longer apply. The rows osc_typical, tune_low and tune_high are pending with these figures.
+## Re-centring
 
-With that fault applied to a copy, `signoff sim signoff/tamedtank.toml osc --corner tt` gives 2.3037 GHz and 884.9 mVpp, exactly as without it: the core is simulated from its layout, so an edit of the sheet no longer reaches the circuit, and osc_typical already fails without the fault.
+The fixed MIMs C4 and C5 went from 18.2 to 16.5 um a side, in the layout script and the sheet together, so that the fixed capacitance gives back what the wiring added. Below 17 um the two bank bits no longer fit beside the stacked fixed MIMs, so the capacitor piece now takes the taller of the two stacks, and the met4 bridges to the fixed MIMs' top plates follow the MIMs' edges (at first they stopped short of the smaller plates, and LVS found both top plates open). With the merged extraction (note on simulating the extracted core), `signoff sim signoff/tamedtank.toml tune` at the five corners gives a lower end of 2.3425 GHz at most (ss_cold, limit 2.380) and an upper end of 2.5738 GHz at least (ss_hot, limit 2.504), and osc at tt runs at 2.4410 GHz in band 01 at vtune 0.9 V.
 
-Two `signoff sim` runs of the tune bench started together, at tt and at ss_hot, each with its own `--out`. The ss_hot run finished in 51 s on the schematic of vco_core, said so in its last line, and left no output folder; run alone it took 6 min on the extraction. Runs on the extraction are therefore made one at a time here.
+The sheet's own planted fault (`fixed_cap_copied`) patched the fixed MIMs' lines of the sheet. With the core simulated from its layout that edit no longer reached the circuit: with the patch applied to a copy, `signoff sim signoff/tamedtank.toml osc --corner tt` gave 2.3037 GHz and 884.9 mVpp, exactly as without it. It was dropped. The circuit faults now sit in the tail filter, which stays a schematic, and the layout has a fault of its own.
+
+Two `signoff sim` runs of the tune bench started together on the extraction, at tt and at ss_hot, each with its own `--out`. The ss_hot run finished in 51 s on the schematic of vco_core, said so in its last line, and left no output folder. Runs on the extraction are therefore made from one `signoff sim` at a time, with several corners in it.
