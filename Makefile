@@ -20,7 +20,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout picture pex pex-rc typ wake tune wakefull pulses test pytest signoff model datasheet clean
+.PHONY: all setup netlist layout extract picture pex pex-rc typ wake tune wakefull pulses crossings test pytest signoff model datasheet clean
 
 all: netlist
 
@@ -54,40 +54,50 @@ build/vco_core.mag: layout/vco_core.tcl
 	  || { grep -v '^Diagnostic' build/layout.log | tail -20; exit 1; }
 	@grep -E '^(DRC vco_core|RAIL) ' build/layout.log
 
+# Magic's extraction through signoff, then its parallel fingers merged for the benches
+extract: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: layout/extract.toml build/vco_core.mag build/netlist/vco_core.spice scripts/merge_fingers.py
+	signoff extract layout/extract.toml vco_core > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
+
 # the committed picture; KLayout's Python module is in $(PYTHON_EXE)
 picture: layout
 	$${PYTHON_EXE:-python3} layout/picture.py build/vco_core.gds doc/vco_core_layout.png
 
-typ: setup netlist
+typ: setup netlist extract
 	signoff sim $(CONFIG) osc --corner tt > build/typ.log || { cat build/typ.log; exit 1; }
 	cat build/signoff/tamedtank.sim.osc/spec/osc/tt/post.log
 
-wake: setup netlist
+wake: setup netlist extract
 	@test -n "$(WAKE_CORNER)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP); use tt 27, ss or ff at 85 or -40"; exit 2; }
 	signoff sim $(CONFIG) wake --corner $(WAKE_CORNER) | grep -E '^wake '
 
-tune: setup netlist
+tune: setup netlist extract
 	signoff sim $(SWEEPS) tune_sweep --corner tt | grep -E '^tune_sweep '
 	$(PYTHON) scripts/tune_record.py build/signoff/tamedtank.sim.tune_sweep/spec/tune_sweep/tt runs/tune
 
-wakefull: setup netlist
+wakefull: setup netlist extract
 	signoff sim $(SWEEPS) wakefull --corner tt | grep -E '^wakefull '
 	$(PYTHON) scripts/wakefull_record.py build/signoff/tamedtank.sim.wakefull/spec/wakefull/tt runs/wakefull
 
-pulses: setup netlist
+pulses: setup netlist extract
 	$(PYTHON) scripts/pulses_record.py runs/pulses.md
+
+crossings: setup netlist extract
+	$(PYTHON) scripts/crossings_record.py
 
 test: pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist layout
+signoff: setup netlist extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Pending:"; cat signoff/pending
 
 # the core alone, then every bench of the main configuration on its extraction
-pex: setup netlist layout
+pex: setup netlist extract
 	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
 

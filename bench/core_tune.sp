@@ -31,7 +31,8 @@ xfollown vdd 0 tankn outn vbf vocm follower
 xdiv outp outn vdl 0 divider
 
 .ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
-.ic v(xcore.varp)={tune+0.15} v(xcore.varn)={tune-0.15}
+* The extracted core names no inner net, so only the tank is pre-charged; the varactor gates
+* settle through the 0.5 kohm feed within a few nanoseconds
 
 .control
 set wr_singlescale
