@@ -22,14 +22,17 @@ BENCHES = {
     "wake": "whole wake path",
 }
 
-command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", "2", "--out", OUT]
+command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", "4", "--samples", "0", "--out", OUT]
 run = subprocess.run(command, capture_output=True, text=True)
 log = run.stdout + run.stderr
 os.makedirs(OUT, exist_ok=True)
 with open(os.path.join(OUT, "crossings.log"), "w") as saved:
     saved.write(log)
-if run.returncode != 0:
+# signoff sim exits 1 when a row misses, which the record shows; anything else is a failure
+if run.returncode not in (0, 1) or "Not a sign-off." not in log:
     sys.exit(f"crossings: signoff sim failed (exit {run.returncode})\n{log[-2000:]}")
+if "Schematic of vco_core" in log:
+    sys.exit("crossings: the core ran from its schematic, not from its extraction")
 
 # rows that the specification states at named corners only are not bound here
 bound_elsewhere = {}
@@ -38,6 +41,8 @@ for path in ("signoff/tamedtank.limits.toml", "signoff/tamedtank.toml"):
         for spec in tomllib.load(config).get("spec", []):
             if "corners" in spec:
                 bound_elsewhere[spec["name"]] = ", ".join(spec["corners"])
+            elif spec.get("stretch"):
+                bound_elsewhere[spec["name"]] = "every corner, stretch (gates nothing)"
 
 verdicts = [line for line in log.splitlines() if line.startswith("row ")]
 values = {}
@@ -60,7 +65,9 @@ with open("runs/crossings.md", "w") as record:
     record.write("\n| Bench | Block |\n|---|---|\n")
     for bench, block in BENCHES.items():
         record.write(f"| {bench} | {block} |\n")
-    record.write("\n| Row | " + " | ".join(CORNERS) + " | Unit | Netlist | Row's own corners |\n")
+    record.write("\nThe core ran from its extraction (fingers merged) in every bench; bias, tail filter and followers are "
+                 "schematics, which is what signoff's netlist label names.\n")
+    record.write("\n| Row | " + " | ".join(CORNERS) + " | Unit | Netlist (signoff's label) | Row's own corners |\n")
     record.write("|---|" + "---|" * (len(CORNERS) + 3) + "\n")
     for name in sorted(values):
         cells = [values[name][corner][0] for corner in CORNERS]
