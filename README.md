@@ -4,63 +4,71 @@ tamedtank is a 2.4 GHz LC voltage-controlled oscillator with its own bias, in SK
 
 An NMOS cross-coupled pair on a cascode tail mirror drives a 2 nH tank. Inversion-mode nfet_01v8 varactors behind MIM coupling capacitors tune it, and a two-bit MIM bank with NMOS switches picks the band. A weak-inversion beta multiplier biases everything, and source followers, AC-coupled to a common mode of about 1.25 V, drive the NMOS input pair of the next-stage divider.
 
-What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 7 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filters on the cascode gate and on the varactors' channel bias. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.2 mV on the tail gate at tt (filter_wake bench).
+What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 7 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filter on the cascode gate, and it is also held open while the supply rises, so a power-up ramp settles as a wake does. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.5 mV on the tail gate (wake bench). Any pd pulse empties the filter capacitor, so a pulse that arrives during a wake gives a complete new wake.
 
 ```
-                  casc_raw, vsd_reference
+                  casc_raw
             +-------------+ <------------- +-------------+
    pd ----->| tail_filter |  pdl           |    bias     |--- vbf, vocm ----------------+
             | latch, Rf,  |--------------->| beta mult., |                              |
-            | Cf, filters |<---- idly ---- | start-up,   |                              v
-            | and bypass, |-- vsd_gate --->| vsd follower|             tankp   +----------+
-            | window      |                +-------------+         +---------->| follower |--> outp
-            +-------------+                  | ref, vsd, vbank     |           +----------+
-                 | gate, casc                v                     |   tankn   +----------+
-                 +----------------------> +--------------+---------+---------->| follower |--> outn
-                                          |   vco_core   |                     +----------+
-                                          | pair, tail,  |
+            | Cf, filters |<---- idly ---- | start-up    |                              v
+            | and bypass, |                +-------------+             tankp   +----------+
+            | window      |                  | ref, vbank          +---------->| follower |--> outp
+            +-------------+                  v                     |           +----------+
+                 | gate, casc             +--------------+---------+   tankn   +----------+
+                 +----------------------> |   vco_core   |-------------------->| follower |--> outn
+                                          | pair, tail,  |                     +----------+
                                           | varactors,   |<-- vtune, b1, b0
                                           | MIM bank     |
                                           +--------------+
    inductor: 2 nH, Q 12, between tankp and tankn with its centre tap on vdd, outside the drawn core
 ```
 
+The core is drawn (`layout/vco_core.tcl`, picture and floorplan in `doc/vco_core_layout.md`). It passes Magic's full DRC and the kit's KLayout deck, matches its schematic in Netgen, and every bench runs it from its extraction.
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/tamedtank.toml` of this revision, on the schematics (no layout yet), over the five corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C). The worst corner is named.
+Every figure below comes from one `signoff run signoff/tamedtank.toml` of this revision over the five corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C). In every bench the core is its capacitance extraction, with parallel fingers merged (`make extract`), and bias, tail filter and followers are schematics. signoff's own table labels such mixed runs "on the schematic". The worst corner is named.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Lower end of tuning coverage | at most 2.380 GHz | 2.322 GHz | ss_cold | schematic |
-| Upper end of tuning coverage | at least 2.504 GHz | 2.546 GHz | ss_hot | schematic |
-| Divider-input swing, least over codes and vtune | at least 400 mVpp | 560 mVpp | ff_cold | schematic |
-| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.461 GHz | tt | schematic |
-| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 728 mVpp | ff_cold | schematic |
-| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.953 us | ss_cold | schematic |
-| Start-up in each of 20 mismatch samples | every sample | 20 of 20 | ss_hot | schematic |
-| Reference start-up on supply ramps and pd pulses | starts | starts | every corner | schematic |
-| Supply current, running | at most 8 mA | 4.24 mA | tt | schematic |
-| Supply current, powered down | at most 2 uA | 0.15 uA | ff_hot | schematic |
+| Lower end of tuning coverage | at most 2.380 GHz | 2.342 GHz | ss_cold | extracted core |
+| Upper end of tuning coverage | at least 2.504 GHz | 2.573 GHz | ss_hot | extracted core |
+| Divider-input swing, least over codes and vtune | at least 400 mVpp | 554 mVpp | ff_cold | extracted core |
+| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.440 GHz | tt | extracted core |
+| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 677 mVpp | ff_cold | extracted core |
+| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.908 us | ss_cold | schematic bias and filter, extracted core |
+| Start-up in each of 20 mismatch samples | every sample | 20 of 20 | ss_hot | extracted core |
+| Reference start-up on supply ramps and pd pulses | starts | starts | every corner | schematic bias |
+| Supply current, running | at most 8 mA | 4.16 mA | tt | extracted core |
+| Supply current, powered down | at most 2 uA | 0.12 uA | ff_hot | extracted core |
+| Tuning coverage of the core alone (`signoff/vco_core.toml`) | 0 MHz uncovered | 0 MHz | every corner | extracted core |
 | Phase noise at 1 MHz | at most -108 dBc/Hz | not built | | model |
 | Model against transistors | at most 1 % | not built | | model |
 | Band-search logic rows | | not built | | logic |
 
 The project adds rows of its own from the design review, in the same run:
 
-| Row | Limit | Result | Worst corner | Source |
-|---|---|---|---|---|
-| Divider tail Vds over Vdsat | at least 100 mV | 181 mV | ss_hot | schematic |
-| Bias devices' Vds over Vdsat | at least 100 mV | 147 mV | ss_hot | schematic |
-| Vgs, Vgd and Vds of tank-side devices (tt) | at most 1.95 V | 1.83 V | tt | schematic |
-| Any oxide or junction, body included | at most 1.95 V | 2.54 V, missed | ff_hot | schematic |
-| Start-up margin gm Rp / 2 | at least 2 | 2.46 | ss_hot | schematic |
-| Tail current noise at 1 MHz | at most 120 pA/rtHz | 82 pA/rtHz | ff_hot | schematic |
-| Noise across the varactors at 1 MHz | at most 6 nV/rtHz | 10.8 nV/rtHz, missed | ss_hot | schematic |
-| Frequency settled after a 0.2 V vtune step (tt) | at most 1 us | 0.09 us | tt | schematic |
+| Row | Limit | Result | Worst corner |
+|---|---|---|---|
+| Divider tail Vds over Vdsat | at least 100 mV | 176 mV | ss_hot |
+| Bias devices' Vds over Vdsat | at least 100 mV | 147 mV | ss_hot |
+| Vgs, Vgd and Vds of tank-side devices (tt, ss) | at most 1.95 V | 1.87 V | tt |
+| The same above the supply (ff) | at most 0.1 V | 0.121 V, missed | ff_hot |
+| Across any MIM | at most 5 V | 2.41 V | ff_hot |
+| Any oxide or junction, body included | at most 1.95 V | 2.49 V, missed | ff_hot |
+| Start-up margin (running pair's negative conductance over tank loss) | at least 2 | 2.21 | ss_hot |
+| Tail current noise at 1 MHz | at most 120 pA/rtHz | 82 pA/rtHz | ff_hot |
+| Noise across the varactors at 1 MHz | at most 6 nV/rtHz | 5.6 nV/rtHz | ss_hot |
+| Frequency settled after a 0.2 V vtune step (tt) | at most 1 us | 0.04 us | tt |
+| Largest frequency rise over vtune, codes 00 and 11 | at most 0 MHz | 0 MHz | every corner |
+| Tail overshoot after a pd pulse during a wake | at most 5 % | 0.49 % | ff_hot |
+| Tail settled after power-on ramps | at most 2 us | 0.85 us | ss_cold |
+| Wake-up in 10 mismatch samples | at most 2 us | 0.96 us | ss_cold |
 
-Wake-up splits into 0.35 to 0.95 us of tail settling and 6 to 8 ns of envelope growth over the corners (wake bench in the same run). The core is not drawn yet, so the rows that the specification states on the extracted core are held on the schematic for now. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
+Wake-up splits into 0.32 to 0.90 us of tail settling and 6 to 9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 22 to 357 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. That includes one finding outside CI: a resistance extraction of the core (`make pex-rc`, `runs/pex-rc.md`) loses more of the tank's Rp than the capacitance extraction shows.
 
-Longer records that CI does not run are in `runs/`: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`) the tail recovery after pd pulses (`make pulses`, `runs/pulses.md`), and the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`).
+Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`) and the resistance extraction (`make pex-rc`, `runs/pex-rc.md`).
 
 ## Ports
 
@@ -76,19 +84,19 @@ Longer records that CI does not run are in `runs/`: the vtune sweep of every ban
 
 | Cell | Source | Contents |
 |---|---|---|
-| vco_core | `xschem/vco_core.sch` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors behind 2.9 pF MIM fed through 2 kohm, fixed MIM, two bank bits with switches and plate bias |
-| bias | `xschem/bias.sch` | weak-inversion beta multiplier on res_high_po, start-up, power-down, iref, raw casc, vbf, idly, the vsd follower and its reference, vbank and vocm |
-| tail_filter | `xschem/tail_filter.sch` | power-down latch, Rf and Cf, filters on casc and on the vsd follower's gate, their bypass switches, window delay on a MIM capacitor, gate pull-down |
+| vco_core | `xschem/vco_core.sch`, drawn by `layout/vco_core.tcl` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors with their channel on vss behind 2.9 pF MIM fed through 0.5 kohm, fixed MIM, two bank bits with switches and plate bias |
+| bias | `xschem/bias.sch` | weak-inversion beta multiplier on res_high_po, start-up, power-down, iref, raw casc, vbf, idly, vbank and vocm |
+| tail_filter | `xschem/tail_filter.sch` | power-down latch, Rf and Cf, filter on casc, their bypass switches, window delay on a MIM capacitor, supply-ramp hold of the window, gate pull-down |
 | follower | `xschem/follower.sch` | NMOS source follower with a 0.5 mA sink, MIM coupling and res_high_po bias to vocm (used twice) |
 | inductor | `spice/inductor.spice` | lumped 2 nH in two halves, series loss for Q 12 at 2.44 GHz |
 | vco | `spice/vco.spice` | core, bias, tail filter and followers; brings the tank out |
 | tamedtank | `spice/tamedtank.spice` | vco and inductor |
 
-Leaf cells are xschem schematics, netlisted at build time with the kit's xschemrc into `build/netlist/`. The benches in `bench/` are plain ngspice decks, and `measure/` holds the Python that their post scripts use.
+Leaf cells are xschem schematics, netlisted at build time with the kit's xschemrc into `build/netlist/`. The core's layout is drawn at build time too, by Magic into `build/`, and `make extract` takes its extraction through signoff and merges the parallel fingers (`scripts/merge_fingers.py`) into the netlist that both configurations simulate. The benches in `bench/` are plain ngspice decks, and `measure/` holds the Python that their post scripts use.
 
 ## Using it
 
-The project needs ngspice, xschem, GNU make, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that holds every figure to the specification. Two commands do all the set-up on a fresh machine:
+The project needs ngspice, xschem, Magic, GNU make, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that holds every figure to the specification. Two commands do all the set-up on a fresh machine:
 
 ```
 make typ     # the whole oscillator at tt: frequency, swing and current
@@ -101,13 +109,20 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | `make wake CORNER=ss TEMP=85` | runs the bias-settling and envelope benches at that corner and prints their sum |
 | `make tune` | sweeps vtune from 0.2 to 1.6 V on each of the four band codes and records a table and a plot in `runs/` |
 | `make wakefull` | runs the whole enable-to-steady transient at tt and records it in `runs/` |
-| `make pulses` | tail recovery after pd pulses from 0.3 ns to 1 us at tt, ss_cold and ff_cold |
+| `make pulses` | tail recovery after pd pulses from 0.3 ns to 1 us, from steady running at tt, ss_cold and ff_cold and during a wake at every corner |
+| `make layout` | draws the core in Magic into `build/`, checks each piece and the whole in Magic's full DRC, and prints the tank rails' resistance |
+| `make extract` | the core's extraction with its fingers merged, for the benches |
+| `make picture` | redraws `doc/vco_core_layout.png` |
+| `make pex` | draws and extracts the core, runs `signoff/vco_core.toml` (DRC, LVS, extraction, core coverage), then the main configuration on the extraction |
+| `make pex-rc` | one resistance extraction of the core at ff_cold, code 11, against the capacitance extraction, recorded in `runs/` |
+| `make crossings` | the shortest bench of each block at the three crossings of the specification's ranges, recorded in `runs/` |
 | `make test` | what CI runs |
-| `make pex`, `make model`, `make datasheet` | not built yet; they stop with a message |
+| `make model`, `make datasheet` | not built yet; they stop with a message |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, case by case, with the run that covers each.
+- `doc/vco_core_layout.md`: the drawn core, its floorplan, tank rails and checks.
 - `doc/notes/`: each design failure met so far, its cause and its fix; `doc/notes/cpu.md` keeps the run times.

@@ -23,3 +23,23 @@ The mismatch run of startup is the largest item, then tune, stress and wake.
 Two whole runs were timed with `time signoff run signoff/tamedtank.toml` before stress, tank_ac, tail_noise and vtune_step were added: 3 min 49 s of wall time (25 CPU-minutes) on 8 cores, and 11 min 16 s (22 CPU-minutes) under `taskset -c 0,1`, that is on 2 cores, while other simulations also ran on the machine. With the four benches added, the table above gives about 16 minutes on 2 cores, inside the 30 minutes aimed at.
 
 With every bench of the table in place, one whole `time signoff run signoff/tamedtank.toml` on 8 cores took 6 min 25 s of wall time and 35 CPU-minutes, while single simulations of make targets shared the machine.
+
+## With the drawn core
+
+Magic extracts one device per finger, and with that netlist every bench ran about ten times slower than on the schematic (note on simulating the extracted core), which would have taken one sign-off run well past an hour on 8 cores. The benches now run the extraction with its fingers merged. These are the run times of one corner in the sign-off run of this revision on 8 cores (time from a run folder's first file to its last):
+
+| Bench | One run | Runs in `signoff run` | CPU in `signoff run` |
+|---|---|---|---|
+| osc | 30 s | 5 | 150 s |
+| tune | 74 s | 5 | 370 s |
+| tune_slope | 44 s | 5 | 220 s |
+| stress | 61 s | 5 | 305 s |
+| startup | 48 s | 20 | 960 s |
+| wake | 46 s | 5, and 10 samples of wake_mismatch | 690 s |
+| vtune_step | 154 s | 1 | 154 s |
+| bias_start | 10 s | 5 | 50 s |
+| bias_op, sleep, tail_noise, tank_ac, wake_pulse | 2 s each | 21 | about 40 s |
+| faults weak_gate_pulldown and ramp_hold_unwired | | 10 | about 100 s |
+| core_tune (`signoff/vco_core.toml`) | about 20 s | 5 | about 100 s |
+
+One whole `time signoff run signoff/tamedtank.toml` took 6 min 38 s of wall time and 42 CPU-minutes, and `time signoff run signoff/vco_core.toml` took 34 s and 2 CPU-minutes, both on 8 cores with one other simulation (make pex-rc) sharing the machine. On 2 cores the same work comes to about 23 minutes by the CPU time, inside the 30 minutes aimed at; that was not run.

@@ -36,4 +36,4 @@ The circuit is unchanged, and the rule is held on the kit's own terms:
 
 Gate-to-body and drain-to-body voltages above the supply are normal for an NMOS pair with the inductor's centre tap on vdd, and the channel shields the oxide whenever the gate is that high. The first rule stays as row stress_junction, still missed and listed as pending. If it had to hold as written, the tank's centre tap would have to sit at about 1.95 V less the peak swing, roughly 1.35 V at ff_hot. That needs a supply or regulator for the tank, which changes the pair's headroom budget.
 
-Note that stress_kit_ff has only 11 mV of margin at ff_hot, all of it ripple on the band-bit gates. A stiffer band-bit driver, or a small capacitor from each band-bit pin to vss inside the core, would likely widen it.
+The figures in the table come from the schematic. On the extracted core (sign-off run of this revision) stress_kit is 1.872 V at tt and stress_mim 2.409 V at ff_hot, both met, but stress_kit_ff is 0.121 V at ff_hot and misses. The largest term is the gate-source voltage of the plate pull-down M11c at code 01: the bit line b0 rides 0.12 V over vdd, because the layout's wiring adds coupling from the tank to b0 on top of the switch's own gate capacitance, and the bench drives b0 through 1 kohm. The fix is at the bit line inside the core, a local inverter pair that holds the switch gates from the rails or a decoupling MIM on each bit line, and neither is drawn yet. The row stands in `signoff/pending` with this figure.
