@@ -20,7 +20,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout extract picture pex pex-rc typ wake tune wakefull pulses crossings test pytest signoff model datasheet clean
+.PHONY: all setup netlist layout extract picture pex pex-rc typ wake tune wakefull pushing pulses crossings test pytest signoff model datasheet clean
 
 all: netlist
 
@@ -80,6 +80,10 @@ tune: setup netlist extract
 wakefull: setup netlist extract
 	signoff sim $(SWEEPS) wakefull --corner tt | grep -E '^wakefull '
 	$(PYTHON) scripts/wakefull_record.py build/signoff/tamedtank.sim.wakefull/spec/wakefull/tt runs/wakefull
+
+pushing: setup netlist extract
+	signoff sim $(SWEEPS) pushing --corner tt | grep -E '^pushing '
+	$(PYTHON) scripts/pushing_record.py build/signoff/tamedtank.sim.pushing/spec/pushing/tt runs/pushing.md
 
 pulses: setup netlist extract
 	$(PYTHON) scripts/pulses_record.py runs/pulses.md

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the varactor referred to vdd, supply pushing equals Kvco.
      - phase noise in use
      - Removed by the MIM coupling of R2; the varactor sees vtune against vss.
-     - pushing bench (sweeps configuration) at tt, band 01, vdd 1.78 to 1.82 V, on the first circuit: 9.8, 27.6 and 13.3 MHz/V at vtune 0.2, 0.9 and 1.6 V, against a Kvco of about 260 MHz/V. Not rerun since the varactor moved onto vss; it goes into the datasheet.
+     - ``make pushing`` (bench pushing, tt, band 01, vdd 1.78 to 1.82 V, core from its extraction, ``runs/pushing.md``): 13.2, 9.9 and 9.3 MHz/V at vtune 0.2, 0.9 and 1.6 V, against a Kvco of about 260 MHz/V at vtune 0.2 V. The datasheet quotes this record.
    * - R4
      - A PMOS diode stacked on an NMOS diode does not fit 1.62 V.
      - breaks every row at 1.62 V
