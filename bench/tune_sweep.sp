@@ -12,7 +12,7 @@ set wr_vecnames
 save v(outp) v(outn)
 foreach bit1 0 1
   foreach bit0 0 1
-    foreach tune 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6
+    foreach tune 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
       alterparam bit1 = $bit1
       alterparam bit0 = $bit0
       alterparam tune = $tune
