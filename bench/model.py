@@ -1,0 +1,133 @@
+"""Behavioural model at one corner from its own block benches, against the transistors at band 01, vtune 0.9 V."""
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+from measure import MeasureError, figure_of_merit, load_wrdata, read_figures, settling_time_pct, steady_oscillation
+from model import ParameterError, Vco, read_parameters, read_tank
+from model.table import TableError, write_table
+from model.vco import MAIN_CODE, MAIN_TUNE, OFFSET
+
+RELEASE = 2e-6
+OSC_WINDOW = (40e-9, 60e-9)
+BAND_BENCH = "scripts/band_bench.py"
+ROOT = os.getcwd()
+RUN = os.environ["SIGNOFF_DIR"]
+CORNER = os.environ["SIGNOFF_CORNER"]
+
+
+def fail(message):
+    sys.exit(f"model: {message}")
+
+
+def simulate(deck, outputs=()):
+    for output in outputs:
+        if os.path.exists(os.path.join(RUN, output)):
+            os.remove(os.path.join(RUN, output))
+    body = open(os.path.join(ROOT, "bench", deck)).read().split("\n", 1)[1]
+    text = "\n".join([deck, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", body])
+    path = os.path.join(RUN, deck)
+    open(path, "w").write(text)
+    log = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
+    open(path.replace(".sp", ".log"), "w").write(log.stdout + log.stderr)
+    if log.returncode != 0 or "rror" in log.stdout + log.stderr:
+        fail(f"{deck} failed, see {path.replace('.sp', '.log')}")
+    return log.stdout
+
+
+def printed(out, names):
+    try:
+        return read_figures(out, names)
+    except MeasureError as error:
+        fail(error)
+
+
+# ngspice finds the project's includes from the run folder through sourcepath
+with open(os.path.join(RUN, ".spiceinit"), "w") as init:
+    init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+               f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+# block benches
+simulate("model_tank.sp", ["model_tank.txt"])
+noise = printed(simulate("model_noise.sp"), ["tank_noise_off", "tank_noise_on", "itail_ma", "tail_node_v",
+                                            "tail_noise_offset", "tail_noise_thermal", "varactor_noise"])
+bias = printed(simulate("wake_bias.sp", ["wake_bias.txt"]), ["itail_final_ma"])
+try:
+    wave = load_wrdata(os.path.join(RUN, "wake_bias.txt"), ["itail"], min_rows=100)
+    tail_settle = settling_time_pct(wave["time"], 1e3 * wave["itail"], bias["itail_final_ma"], 0.02, t0=RELEASE)
+except MeasureError as error:
+    fail(error)
+
+# the parameters go through one file, which the model reads back with its own checks
+scalars = dict(noise, vdd_v=float(os.environ["SIGNOFF_VDD"]), temp_c=float(os.environ["SIGNOFF_TEMP"]),
+               tail_settle_us=1e6 * tail_settle)
+parameters = os.path.join(RUN, "parameters.txt")
+with open(parameters, "w") as out:
+    for name, value in scalars.items():
+        out.write(f"{name} = {value:.10g}\n")
+try:
+    vco = Vco(read_parameters(parameters), read_tank(os.path.join(RUN, "model_tank.txt")))
+except ParameterError as error:
+    fail(error)
+
+# transistors at the main point
+simulate("osc.sp", ["osc.txt"])
+try:
+    transistor_freq, transistor_swing = steady_oscillation(os.path.join(RUN, "osc.txt"), OSC_WINDOW)
+except MeasureError as error:
+    fail(error)
+
+# the model's figures
+model_freq = vco.frequency(MAIN_CODE, MAIN_TUNE)
+terms = vco.phase_noise_terms()
+total = sum(terms.values())
+pn = 10 * math.log10(total)
+factors = vco.noise_factors()
+wake = vco.wake()
+figures = {
+    "model_freq_ghz": model_freq / 1e9,
+    "transistor_freq_ghz": transistor_freq / 1e9,
+    "freq_error_pct": 100 * abs(model_freq / transistor_freq - 1),
+    "model_amplitude_v": vco.amplitude(MAIN_CODE, MAIN_TUNE),
+    "model_swing_mvpp": 1e3 * vco.divider_swing_pp(MAIN_CODE, MAIN_TUNE),
+    "transistor_swing_mvpp": 1e3 * transistor_swing,
+    "kvco_mhz_per_v": vco.kvco(MAIN_CODE, MAIN_TUNE) / 1e6,
+    "ktail_mhz_per_ma": vco.tail_sensitivity(MAIN_CODE, MAIN_TUNE) / 1e9,
+    "tank_q": vco.quality(MAIN_CODE, MAIN_TUNE),
+    "tank_rp_ohm": vco._at(MAIN_CODE, "r_parallel", MAIN_TUNE),
+    "itail_ma": 1e3 * vco.i_tail,
+    "pair_gamma": factors["gamma"],
+    "noise_factor": 1 + factors["pair"] + factors["tail"],
+    "pn_tank_dbc": 10 * math.log10(terms["tank"]),
+    "pn_pair_dbc": 10 * math.log10(terms["pair"]),
+    "pn_tail_dbc": 10 * math.log10(terms["tail"]),
+    "pn_varactor_dbc": 10 * math.log10(terms["varactor"]),
+    "pn_1mhz_dbc": pn,
+    "fom_dbc": figure_of_merit(pn, model_freq, OFFSET, vco.core_power()),
+    "model_tail_settle_us": 1e6 * wake["tail_s"],
+    "model_envelope_ns": 1e9 * wake["envelope_s"],
+    "model_wake_us": 1e6 * wake["wake_s"],
+}
+for name, value in figures.items():
+    print(f"{name} = {value:.6g}")
+
+# this corner's fresh table, and the band search's own bench on it
+table = os.path.join(RUN, f"vco_table_{CORNER}.txt")
+try:
+    write_table(vco, CORNER, table)
+except TableError as error:
+    fail(error)
+if not os.path.exists(os.path.join(ROOT, BAND_BENCH)):
+    fail(f"{BAND_BENCH} is missing, so band_failures cannot be measured on {table}")
+search = subprocess.run([sys.executable, BAND_BENCH, table], cwd=ROOT, capture_output=True, text=True)
+open(os.path.join(RUN, "band_bench.log"), "w").write(search.stdout + search.stderr)
+if search.returncode != 0:
+    fail(f"{BAND_BENCH} failed on {table}, see {os.path.join(RUN, 'band_bench.log')}")
+try:
+    band = read_figures(search.stdout, ["failures", "search_us"])
+except MeasureError as error:
+    fail(f"{BAND_BENCH}: {error}")
+print(f"band_failures = {band['failures']:.0f}")
+print(f"band_search_us = {band['search_us']:.4g}")
