@@ -105,7 +105,11 @@ pex: setup netlist extract
 pex-rc: setup netlist layout
 	$(PYTHON) scripts/pex_rc_record.py runs/pex-rc.md
 
-model datasheet:
+# the model at every corner and at the error budget's points, two simulations at a time
+model: setup netlist extract
+	$(PYTHON) scripts/model_record.py
+
+datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
 
 clean:

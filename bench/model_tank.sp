@@ -55,7 +55,7 @@ foreach state 1 0
             quit 1
           end
         end
-        ac lin 15 2.1g 2.8g
+        ac lin 25 1.9g 3.1g
         let ytank = 1 / (v(tankp) - v(tankn))
         let yinductor = 1 / (v(refp) - v(refn))
         let gate = (v(xdut.xcore.varp) - v(xdut.xcore.varn)) / (v(tankp) - v(tankn))

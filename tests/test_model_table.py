@@ -65,3 +65,10 @@ def test_no_generator_line_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(TableError):
         read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"])
+def test_committed_tables_read(corner):
+    table = read_table(f"tests/cases/vco_table_{corner}.txt")
+    # code 00 is the highest band and code 11 the lowest at every vtune
+    assert all(table[0][1] > table[3][1])
