@@ -1,4 +1,6 @@
 """Tests of the VCO table writer and reader."""
+from pathlib import Path
+
 import pytest
 
 from model.table import TableError, read_table, table_lines, write_table
@@ -69,6 +71,6 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"])
 def test_committed_tables_read(corner):
-    table = read_table(f"tests/cases/vco_table_{corner}.txt")
+    table = read_table(Path(__file__).parent / "cases" / f"vco_table_{corner}.txt")
     # code 00 is the highest band and code 11 the lowest at every vtune
     assert all(table[0][1] > table[3][1])
