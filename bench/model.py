@@ -8,7 +8,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, figure_of_merit, load_wrdata, read_figures, settling_time_pct, steady_oscillation
 from model import ParameterError, Vco, read_parameters, read_tank
 from model.table import TableError, write_table
-from model.vco import MAIN_CODE, MAIN_TUNE, OFFSET
+from model.vco import CARRIER, MAIN_CODE, MAIN_TUNE, OFFSET
 
 RELEASE = 2e-6
 OSC_WINDOW = (40e-9, 60e-9)
@@ -81,10 +81,9 @@ except MeasureError as error:
 
 # the model's figures
 model_freq = vco.frequency(MAIN_CODE, MAIN_TUNE)
-terms = vco.phase_noise_terms()
-total = sum(terms.values())
-pn = 10 * math.log10(total)
-factors = vco.noise_factors()
+pn_code, pn_tune, terms = vco.phase_noise_at_carrier()
+pn = 10 * math.log10(sum(terms.values()))
+factors = vco.noise_factors(pn_code, pn_tune)
 wake = vco.wake()
 figures = {
     "model_freq_ghz": model_freq / 1e9,
@@ -94,9 +93,12 @@ figures = {
     "model_swing_mvpp": 1e3 * vco.divider_swing_pp(MAIN_CODE, MAIN_TUNE),
     "transistor_swing_mvpp": 1e3 * transistor_swing,
     "kvco_mhz_per_v": vco.kvco(MAIN_CODE, MAIN_TUNE) / 1e6,
-    "ktail_mhz_per_ma": vco.tail_sensitivity(MAIN_CODE, MAIN_TUNE) / 1e9,
-    "tank_q": vco.quality(MAIN_CODE, MAIN_TUNE),
-    "tank_rp_ohm": vco._at(MAIN_CODE, "r_parallel", MAIN_TUNE),
+    "pn_code": pn_code,
+    "pn_vtune_v": pn_tune,
+    "pn_kvco_mhz_per_v": vco.kvco(pn_code, pn_tune) / 1e6,
+    "ktail_mhz_per_ma": vco.tail_sensitivity(pn_code, pn_tune) / 1e9,
+    "tank_q": vco.quality(pn_code, pn_tune),
+    "tank_rp_ohm": vco._at(pn_code, "r_parallel", pn_tune),
     "itail_ma": 1e3 * vco.i_tail,
     "pair_gamma": factors["gamma"],
     "noise_factor": 1 + factors["pair"] + factors["tail"],
@@ -105,7 +107,7 @@ figures = {
     "pn_tail_dbc": 10 * math.log10(terms["tail"]),
     "pn_varactor_dbc": 10 * math.log10(terms["varactor"]),
     "pn_1mhz_dbc": pn,
-    "fom_dbc": figure_of_merit(pn, model_freq, OFFSET, vco.core_power()),
+    "fom_dbc": figure_of_merit(pn, CARRIER, OFFSET, vco.core_power()),
     "model_tail_settle_us": 1e6 * wake["tail_s"],
     "model_envelope_ns": 1e9 * wake["envelope_s"],
     "model_wake_us": 1e6 * wake["wake_s"],

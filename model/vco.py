@@ -2,6 +2,7 @@
 import math
 
 import numpy as np
+from scipy.optimize import brentq
 
 from model import amplitude, frequency, phase_noise, wake
 from model.parameters import CODES, ParameterError
@@ -10,6 +11,8 @@ from model.tank import inductor, tank_points
 MAIN_CODE = 1
 MAIN_TUNE = 0.9
 OFFSET = 1e6
+CARRIER = 2.44e9
+TUNE_RANGE = (0.2, 1.6)
 
 
 class Vco:
@@ -132,6 +135,24 @@ class Vco:
             + phase_noise.fm_term(self.tail_sensitivity(code, vtune), self.scalars["tail_noise_offset"], offset),
             "varactor": phase_noise.fm_term(self.kvco(code, vtune), self.scalars["varactor_noise"], offset),
         }
+
+    def carrier_points(self, carrier=CARRIER):
+        """(code, vtune) of every band code that reaches the carrier with vtune in its range."""
+        points = []
+        low, high = TUNE_RANGE
+        for code in CODES:
+            error_low = self.frequency(code, low) - carrier
+            error_high = self.frequency(code, high) - carrier
+            if error_low * error_high <= 0:
+                points.append((code, brentq(lambda tune: self.frequency(code, tune) - carrier, low, high, xtol=1e-4)))
+        if not points:
+            raise ParameterError(f"no band code reaches {carrier / 1e9} GHz")
+        return points
+
+    def phase_noise_at_carrier(self, offset=OFFSET, carrier=CARRIER):
+        """The worst total over the codes that reach the carrier: (code, vtune, terms)."""
+        results = [(code, tune, self.phase_noise_terms(offset, code, tune)) for code, tune in self.carrier_points(carrier)]
+        return max(results, key=lambda result: sum(result[2].values()))
 
     def core_power(self):
         return self.vdd * self.i_tail
