@@ -80,11 +80,14 @@ except MeasureError as error:
     fail(error)
 
 # the model's figures
-model_freq = vco.frequency(MAIN_CODE, MAIN_TUNE)
-pn_code, pn_tune, terms = vco.phase_noise_at_carrier()
+try:
+    model_freq = vco.frequency(MAIN_CODE, MAIN_TUNE)
+    pn_code, pn_tune, terms = vco.phase_noise_at_carrier()
+    wake = vco.wake()
+except ParameterError as error:
+    fail(error)
 pn = 10 * math.log10(sum(terms.values()))
 factors = vco.noise_factors(pn_code, pn_tune)
-wake = vco.wake()
 figures = {
     "model_freq_ghz": model_freq / 1e9,
     "transistor_freq_ghz": transistor_freq / 1e9,
@@ -98,7 +101,7 @@ figures = {
     "pn_kvco_mhz_per_v": vco.kvco(pn_code, pn_tune) / 1e6,
     "ktail_mhz_per_ma": vco.tail_sensitivity(pn_code, pn_tune) / 1e9,
     "tank_q": vco.quality(pn_code, pn_tune),
-    "tank_rp_ohm": vco._at(pn_code, "r_parallel", pn_tune),
+    "tank_rp_ohm": vco.at(pn_code, "r_parallel", pn_tune),
     "itail_ma": 1e3 * vco.i_tail,
     "pair_gamma": factors["gamma"],
     "noise_factor": 1 + factors["pair"] + factors["tail"],

@@ -41,7 +41,7 @@ class Vco:
                 "capacitance": np.array([p.capacitance for p in row]),
             }
 
-    def _at(self, code, name, vtune):
+    def at(self, code, name, vtune):
         column = self.table[code]
         return float(np.interp(vtune, column["vtune"], column[name]))
 
@@ -62,15 +62,15 @@ class Vco:
     # amplitude
     def amplitude(self, code, vtune, i_tail=None):
         current = self.i_tail if i_tail is None else i_tail
-        return amplitude.tank_amplitude(current, self._at(code, "r_parallel", vtune), self.vdd,
+        return amplitude.tank_amplitude(current, self.at(code, "r_parallel", vtune), self.vdd,
                                         self.scalars["tail_node_v"])
 
     def divider_swing_pp(self, code, vtune):
-        return amplitude.divider_swing_pp(self.amplitude(code, vtune), self._at(code, "follower_gain", vtune))
+        return amplitude.divider_swing_pp(self.amplitude(code, vtune), self.at(code, "follower_gain", vtune))
 
     def capacitance(self, code, vtune, i_tail=None):
         """Differential tank capacitance under the running swing."""
-        swing = self._at(code, "gate_ratio", vtune) * self.amplitude(code, vtune, i_tail) / 2
+        swing = self.at(code, "gate_ratio", vtune) * self.amplitude(code, vtune, i_tail) / 2
         return (self.fixed_capacitance() + self.bank_capacitance(code)
                 + self.varactor_capacitance(code, vtune, swing))
 
@@ -93,12 +93,12 @@ class Vco:
     def quality(self, code, vtune):
         """Q of the loaded tank, 2 pi f0 C R_p, pair off."""
         return (2 * math.pi * self.frequency(code, vtune) * self.capacitance(code, vtune)
-                * self._at(code, "r_parallel", vtune))
+                * self.at(code, "r_parallel", vtune))
 
     # wake-up
     def wake(self, code=MAIN_CODE, vtune=MAIN_TUNE):
         c = self.capacitance(code, vtune)
-        tau = wake.growth_time_constant(c, self._at(code, "net_conductance", vtune))
+        tau = wake.growth_time_constant(c, self.at(code, "net_conductance", vtune))
         v_noise = wake.thermal_amplitude(c, self.temp)
         v_final = self.amplitude(code, vtune)
         t_tail = self.scalars["tail_settle_us"] * 1e-6
@@ -107,10 +107,13 @@ class Vco:
 
     # phase noise, an estimate
     def noise_factors(self, code=MAIN_CODE, vtune=MAIN_TUNE):
-        r_p = self._at(code, "r_parallel", vtune)
+        r_p = self.at(code, "r_parallel", vtune)
         v0 = self.amplitude(code, vtune)
-        pair_density = math.sqrt(max(self.scalars["tank_noise_on"] ** 2 - self.scalars["tank_noise_off"] ** 2, 0.0))
-        gamma = phase_noise.pair_gamma(pair_density, self._at(code, "net_conductance", vtune)
+        running, off = self.scalars["tank_noise_on"], self.scalars["tank_noise_off"]
+        if running <= off:
+            raise ParameterError(f"the running tank is no noisier than the powered-down one: {running} and {off} A/rtHz")
+        pair_density = math.sqrt(running ** 2 - off ** 2)
+        gamma = phase_noise.pair_gamma(pair_density, self.at(code, "net_conductance", vtune)
                                        + 1 / r_p, self.temp)
         return {
             "gamma": gamma,
@@ -122,7 +125,7 @@ class Vco:
         """Each contributor's L(fm) as a ratio per hertz; their sum is the estimate."""
         f0 = self.frequency(code, vtune)
         q = self.quality(code, vtune)
-        power = phase_noise.signal_power(self.amplitude(code, vtune), self._at(code, "r_parallel", vtune))
+        power = phase_noise.signal_power(self.amplitude(code, vtune), self.at(code, "r_parallel", vtune))
         factors = self.noise_factors(code, vtune)
 
         def leeson(factor):

@@ -86,3 +86,10 @@ def test_swing_lowers_the_foot_frequency():
     quiet = Vco(scalars(), tank_columns(gate_ratio=1e-6)).frequency(1, 0.3)
     swinging = Vco(scalars(), tank_columns(gate_ratio=0.7)).frequency(1, 0.3)
     assert swinging < quiet
+
+
+def test_quieter_running_tank_fails():
+    values = scalars()
+    values["tank_noise_on"] = values["tank_noise_off"] / 2
+    with pytest.raises(ParameterError):
+        Vco(values, tank_columns()).noise_factors()

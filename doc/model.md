@@ -42,7 +42,7 @@ L(fm) = 10 log10 [ 2 F k T / P_sig (1 + (f0 / (2 Q fm))^2) + (K_vco v_var)^2 / (
 | Term | Expression | Source |
 |---|---|---|
 | Tank | Leeson with F = 1 | P_sig = V_pk,diff^2 / (2 R_p), Q = 2 pi f0 C R_p of the loaded tank, pair off |
-| Pair | F_pair = gamma (2 / pi) I_tail R_p / V_pk,diff, which is gamma in the current-limited swing | gamma = S_pair / (4 k T g_m / 2), where S_pair is the running tank's noise current less the powered-down one, at 2.44 GHz |
+| Pair | F_pair = gamma (2 / pi) I_tail R_p / V_pk,diff, which is gamma in the current-limited swing | gamma = S_pair / (4 k T g_m / 2), where S_pair is the running tank's noise current less the powered-down one at 2.44 GHz (the followers' share included) |
 | Tail | F_tail = (4 / 9) gamma g_m,tail R with R = R_p / 2, plus the AM-to-FM term K_tail i_tail | the tail's thermal density at the centre tap at 300 MHz for 4 k T gamma g_m,tail; i_tail at 1 MHz; K_tail = df/dI_tail of the model |
 | Varactor | (K_vco v_var)^2 / (2 fm^2) | v_var is the noise of the mean of the two varactor gates at 1 MHz (feed resistors and vtune driver) |
 
