@@ -88,7 +88,7 @@ module band_search #(
             counting    <= window_fdiv;
             if (window_fdiv && !counting)
                 count_fdiv <= 1;
-            else if (window_fdiv && count_fdiv != '1)
+            else if (window_fdiv)
                 count_fdiv <= count_fdiv + 1'b1;
         end
 
@@ -100,13 +100,15 @@ module band_search #(
         else              {counting_clk, counting_meta} <= {counting_meta, counting};
 
     // Search sequencer
-    typedef enum logic [2:0] {IDLE, WAKE, SETTLING, COUNTING, DRAINING, SCORING, DECIDING} state_t;
+    typedef enum logic [2:0] {IDLE, WAKE, SETTLING, COUNTING, DRAINING, SCALING, SCORING, DECIDING} state_t;
 
     state_t state;
     logic start_last;
     logic [10:0] timer;
     logic seen_counting;
-    logic [COUNT_WIDTH-1:0] count;
+    logic [PRODUCT_WIDTH-1:0] multiplicand, low_edge, high_edge;
+    logic [15:0] low_ratio_left, high_ratio_left;
+    logic [3:0] step;
     logic [TARGET_WIDTH-1:0] target_held;
     logic first;
     logic toward_high;
@@ -115,10 +117,10 @@ module band_search #(
     logic signed [MARGIN_WIDTH-1:0] low_margin, high_margin, margin;
 
     // Score of the code just counted
-    logic signed [MARGIN_WIDTH-1:0] target_scaled, low_edge, high_edge;
+    logic signed [MARGIN_WIDTH-1:0] target_scaled, low_distance, high_distance;
     assign target_scaled = MARGIN_WIDTH'(target_held) <<< (RATIO_FRAC - TARGET_FRAC);
-    assign low_edge  = MARGIN_WIDTH'(PRODUCT_WIDTH'(count) * PRODUCT_WIDTH'(ratio_low(band)));
-    assign high_edge = MARGIN_WIDTH'(PRODUCT_WIDTH'(count) * PRODUCT_WIDTH'(ratio_high(band)));
+    assign low_distance  = target_scaled - MARGIN_WIDTH'(low_edge);
+    assign high_distance = MARGIN_WIDTH'(high_edge) - target_scaled;
 
     logic limited_high, better, has_next;
     assign limited_high = high_margin < low_margin;
@@ -132,7 +134,12 @@ module band_search #(
             timer         <= '0;
             window        <= 1'b0;
             seen_counting <= 1'b0;
-            count         <= '0;
+            multiplicand  <= '0;
+            low_edge      <= '0;
+            high_edge     <= '0;
+            low_ratio_left  <= '0;
+            high_ratio_left <= '0;
+            step          <= '0;
             target_held   <= '0;
             first         <= 1'b1;
             toward_high   <= 1'b0;
@@ -199,16 +206,34 @@ module band_search #(
                             done  <= 1'b1;
                             err   <= 1'b1;
                         end else if (!counting_clk) begin
-                            count <= count_fdiv;
-                            state <= SCORING;
+                            multiplicand    <= PRODUCT_WIDTH'(count_fdiv);
+                            low_ratio_left  <= ratio_low(band);
+                            high_ratio_left <= ratio_high(band);
+                            low_edge        <= '0;
+                            high_edge       <= '0;
+                            step            <= 4'd15;
+                            state           <= SCALING;
                         end else
                             timer <= timer - 1'b1;
 
+                    // Count times both ratios, one ratio bit a cycle
+                    SCALING: begin
+                        if (low_ratio_left[0])
+                            low_edge <= low_edge + multiplicand;
+                        if (high_ratio_left[0])
+                            high_edge <= high_edge + multiplicand;
+                        multiplicand    <= multiplicand << 1;
+                        low_ratio_left  <= low_ratio_left >> 1;
+                        high_ratio_left <= high_ratio_left >> 1;
+                        step            <= step - 1'b1;
+                        if (step == 0)
+                            state <= SCORING;
+                    end
+
                     SCORING: begin
-                        low_margin  <= target_scaled - low_edge;
-                        high_margin <= high_edge - target_scaled;
-                        margin      <= (target_scaled - low_edge < high_edge - target_scaled)
-                                       ? target_scaled - low_edge : high_edge - target_scaled;
+                        low_margin  <= low_distance;
+                        high_margin <= high_distance;
+                        margin      <= low_distance < high_distance ? low_distance : high_distance;
                         state       <= DECIDING;
                     end
 
