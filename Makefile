@@ -20,7 +20,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout extract picture pex pex-rc typ wake tune wakefull pulses crossings test pytest signoff model datasheet clean
+.PHONY: all setup netlist layout extract picture pex pex-rc typ wake tune wakefull pulses crossings logic flow test pytest signoff model datasheet clean
 
 all: netlist
 
@@ -86,6 +86,14 @@ pulses: setup netlist extract
 
 crossings: setup netlist extract
 	$(PYTHON) scripts/crossings_record.py
+
+# band search: Icarus testbench on every committed VCO table, then the reset test
+logic: setup
+	$(PYTHON) scripts/band_bench.py --reset $(wildcard tests/cases/vco_table_*.txt)
+
+# band search through the stock OpenROAD flow on sky130hd, into build/flow
+flow:
+	$(PYTHON) scripts/band_flow.py
 
 test: pytest signoff
 
