@@ -82,4 +82,4 @@ The testbench figures come from `signoff sim signoff/tamedtank.toml band_search 
 | Worst slack, setup and hold, slow and fast corners, 5 % derate | 0.031 ns (hold; setup 0.137 ns) | `make flow` |
 | Routing violations | 0 | `make flow` |
 
-The planted fault `tests/faults/threshold_off_by_one.patch` types each high ratio from the row of the code above. It gives 12 failures at ss_hot and none at tt, so logic_bench fails.
+The planted fault `tests/faults/threshold_off_by_one.patch` types each high ratio from the row of the code above. On a patched copy of this revision, `signoff sim signoff/tamedtank.toml band_search --corner tt` gives 37 failures (21 at ff_cold, 12 at ss_hot, 4 at ff_hot, none at tt and ss_cold), so logic_bench fails.
