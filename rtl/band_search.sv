@@ -5,7 +5,7 @@
 // neighbour while the score improves, so a search takes two or three windows, and a window with no fdiv
 // edge ends on a time-out with err. Codes 00 and 01 overlap by only 3.8 MHz at ss_hot, so the choice
 // between them must land within 0.078 % either side of its mid-point. A 32 us window (about 4700 counts)
-// keeps one count to 0.021 %, the target's rounding to 0.005 % and 20 mV of hold error to 0.045 % at most.
+// keeps one count to 0.021 %, the target's rounding to 0.003 % and 20 mV of hold error to 0.045 % at most.
 
 module band_search #(
     parameter int DELAY = 40,
