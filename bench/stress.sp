@@ -17,6 +17,7 @@ set nodes = ( $nodes xdut.xvco.xcore.varp xdut.xvco.xcore.varn )
 set nodes = ( $nodes xdut.xvco.xcore.plate0p xdut.xvco.xcore.plate0n )
 set nodes = ( $nodes xdut.xvco.xcore.plate1p xdut.xvco.xcore.plate1n )
 set nodes = ( $nodes xdut.xvco.xcore.pbias0 xdut.xvco.xcore.pbias1 )
+set nodes = ( $nodes xdut.xvco.xcore.switch0 xdut.xvco.xcore.switch1 )
 set nodes = ( $nodes xdut.xvco.xfollowp.source xdut.xvco.xfollown.source )
 
 * Every code: an on bit sees the most swing in 01 and 10, where the other bit is off

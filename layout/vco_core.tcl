@@ -19,6 +19,7 @@ set switch0_w 45
 set switch0_nf 8
 set switch1_w 90
 set switch1_nf 16
+set switch_gate_l 9.2
 
 # Width of each tank rail's landing for the inductor at the top edge
 set pin_width 30
@@ -460,7 +461,18 @@ proc draw_bank {} {
         dot via1 -66 $yb
         rect m2 -72 [expr {$yb - 0.16}] -66 [expr {$yb + 0.16}]
         dot via1 -61.5 $yb
-        rect m2 -61.5 [expr {$yb - 0.22}] -2.0 [expr {$yb + 0.22}]
+        # The switch gate reaches the bit line through its own 10 kohm (R5, R6), so that it rides on
+        # the plates' ripple and leaves the bit line quiet for the inverter.
+        set yr [expr {$yb - 1.5}]
+        lassign [place sky130_fd_pr__res_high_po_0p35 XR[expr {5 + $k}] -50 $yr [list l $::switch_gate_l guard 0] 0 1] rx1
+        set west [expr {$rx1 + 1.08}]
+        set east [expr {-100 - $west}]
+        foreach x [list $west $east] {
+            dot via1 $x $yr
+            rect m2 [expr {$x - 0.19}] [expr {$yr - 0.19}] [expr {$x + 0.19}] $yb
+        }
+        rect m2 -61.5 [expr {$yb - 0.22}] [expr {$west + 0.19}] [expr {$yb + 0.22}]
+        rect m2 [expr {$east - 0.19}] [expr {$yb - 0.22}] -2.0 [expr {$yb + 0.22}]
     }
     tap -59.8 -1.0 -59.3 14.0
 }

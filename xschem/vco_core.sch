@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1600 490 0 0 {name=l51 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 1600 550 0 0 {name=l52 sig_type=std_logic lab=plate0n}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M9a L=0.15 W=45 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 490 0 1 {name=l53 sig_type=std_logic lab=plate0p}
-C {devices/lab_pin.sym} 1980 520 0 0 {name=l54 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 1980 520 0 0 {name=l54 sig_type=std_logic lab=switch0}
 C {devices/lab_pin.sym} 2020 550 0 1 {name=l55 sig_type=std_logic lab=plate0n}
 C {devices/lab_pin.sym} 2020 520 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {bank switch, Q near 25} 1960 570 0 0 0.2 0.2 {}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 2000 750 0 0 {name=l73 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 2000 810 0 0 {name=l74 sig_type=std_logic lab=plate1n}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M10a L=0.15 W=90 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l75 sig_type=std_logic lab=plate1p}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l76 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l76 sig_type=std_logic lab=switch1}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l77 sig_type=std_logic lab=plate1n}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {bank switch, Q near 25} -40 1090 0 0 0.2 0.2 {}
@@ -153,3 +153,13 @@ C {devices/lab_pin.sym} 1580 1040 0 0 {name=l90 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {on plates at vss} 1560 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R5 W=0.35 L=9.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=l93 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l94 sig_type=std_logic lab=switch0}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l95 sig_type=std_logic lab=vss}
+T {10 k: the switch gate rides on the plates' ripple instead of pulling it onto b0} -40 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R6 W=0.35 L=9.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1270 0 0 {name=l96 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 400 1330 0 0 {name=l97 sig_type=std_logic lab=switch1}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {10 k, as R5 for bit 1} 360 1350 0 0 0.2 0.2 {}

@@ -36,4 +36,22 @@ The circuit is unchanged, and the rule is held on the kit's own terms:
 
 Gate-to-body and drain-to-body voltages above the supply are normal for an NMOS pair with the inductor's centre tap on vdd, and the channel shields the oxide whenever the gate is that high. The first rule stays as row stress_junction, still missed and listed as pending. If it had to hold as written, the tank's centre tap would have to sit at about 1.95 V less the peak swing, roughly 1.35 V at ff_hot. That needs a supply or regulator for the tank, which changes the pair's headroom budget.
 
-The figures in the table come from the schematic. On the extracted core (sign-off run of this revision) stress_kit is 1.872 V at tt and stress_mim 2.409 V at ff_hot, both met, but stress_kit_ff is 0.121 V at ff_hot and misses. The largest term is the gate-source voltage of the plate pull-down M11c at code 01: the bit line b0 rides 0.12 V over vdd, because the layout's wiring adds coupling from the tank to b0 on top of the switch's own gate capacitance, and the bench drives b0 through 1 kohm. The fix is at the bit line inside the core, a local inverter pair that holds the switch gates from the rails or a decoupling MIM on each bit line, and neither is drawn yet. The row stands in `signoff/pending` with this figure.
+The figures in the table come from the schematic. On the extracted core (sign-off run of the revision before the gate resistors) stress_kit was 1.872 V at tt and stress_mim 2.409 V at ff_hot, both met, but stress_kit_ff was 0.121 V at ff_hot and missed.
+
+## Bank switch gates
+
+The 0.121 V was the gate-source voltage of the plate pull-down M11c at code 01. The bit line b0 rode 0.12 V over vdd, almost all of it at twice the oscillation frequency. With a bit on, the bank plates follow the tank's common mode, which swings about 0.19 V at the second harmonic, and the switch's channel couples that straight onto its gate. The bench drives b0 through 1 kohm, as the architecture's driver rule says, and that is no load at 5 GHz, so the whole bit line rode with the plates. The layout added coupling from the tank rail over the gate line on top of it.
+
+We first tried a quiet bit line, with an ideal 1 pF from each bit to vss added by hand to the extracted netlist. The bit line then stayed within 11 mV of vdd, but the figure rose to 0.178 V. The switch M9a now held a steady gate while its plates swung 0.19 V below vss, so its own gate-source voltage took the whole ripple. A decoupling MIM on the bit line only moves the stress from the inverter to the switch.
+
+What works is to let the switch gate ride with its plates and keep the bit line quiet for the inverter. Each switch gate (nets switch0 and switch1) now reaches its bit line through a 10 kohm res_high_po (R5 and R6, W 0.35 um, L 9.2 um) placed beside the inverters. At 5 GHz the resistor is far above the impedance of the switch's gate capacitance, so the gate follows the plates, while the bit line sees only the resistor. The time constant with the switch's gate is about 1 ns, which is short next to any band change. The stress bench reads the switch gates on these nets.
+
+| Attempt | Where | stress_kit_above_vdd_v at ff_hot | Largest term |
+|---|---|---|---|
+| before | drawn core | 0.121 V | M11c gate-source, code 01 |
+| 1 pF from each bit to vss | ideal, added to the extraction | 0.178 V | M9a gate-source, code 01 |
+| 10 kohm in series with each switch gate | ideal, added to the extraction | 0.044 V | M11c gate-source, code 01 |
+| both | ideal, added to the extraction | 0.052 V | M11c gate-drain, code 01 |
+| R5 and R6 drawn | drawn core | 0.062 V | M9a gate-source, code 01 |
+
+Each figure is from `signoff sim signoff/tamedtank.toml stress --corner ff_hot`. The three middle rows were scratch runs on a hand-edited copy of the extraction, the last is the drawn layout through `make layout extract`. With R5 and R6 drawn, the same bench gives 0.017 V at ff_cold, and 1.840 V for stress_kit at tt. The row stress_kit_ff is met. On this layout stress_junction reads 2.508 V at ff_hot and 2.220 V at tt, still missed for the reason above.
