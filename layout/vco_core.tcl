@@ -163,7 +163,8 @@ proc draw_pair {} {
             lassign $b x1 y1 x2 y2
             set drain [expr {$group eq "A" ? "tankp" : "tankn"}]
             set ydrain [expr {$drain eq $upper ? $cy + 1.4 : $cy - 1.4}]
-            foreach x [every $strips 1] { up3 $x $ydrain }
+            set yfar [expr {$drain eq $upper ? $cy + 2.0 : $cy - 2.0}]
+            foreach x [every $strips 1] { up3 $x $ydrain; up3 $x $yfar }
             foreach x [every $strips 0] { dot via1 $x $cy }
             if {$drain eq $upper} {
                 foreach x [lrange [every $strips 0] 1 end-1] { gate3 $x [expr {$y1 + 0.12}] [expr {$cy - 2.15}] }
@@ -174,7 +175,7 @@ proc draw_pair {} {
             incr n
         }
         # source bus (tail)
-        rect m2 -13.025 [expr {$cy - 0.3}] 13.025 [expr {$cy + 0.3}]
+        rect m2 -13.025 [expr {$cy - 0.5}] 13.025 [expr {$cy + 0.5}]
         # straps
         rect m3 -12.5 [expr {$cy + 0.35}] 12.5 [expr {$cy + 2.45}]
         rect m3 -12.5 [expr {$cy - 2.45}] 12.5 [expr {$cy - 0.35}]
@@ -358,15 +359,22 @@ proc draw_varactor {} {
     load vco_core_varactor
     lassign [nfet XM7 0 0 $varactor_finger $varactor_l $varactor_nf] strips b
     lassign $b x1 y1 x2 y2
-    foreach x $strips { dot via1 $x 0 }
     set edge [expr {$x2 + 0.4 + 0.65}]
-    rect m2 [expr {-$edge - 0.25}] -0.3 [expr {$edge + 0.25}] 0.3
-    dot via1 [expr {-$edge - 0.25}] 0
-    dot via1 [expr {$edge + 0.25}] 0
+    # The channel current of one varactor returns through vss to its twin, in series with the
+    # tank, so the strips reach a met3 plate through three m2 buses and rows of via2.
+    foreach y {-1.5 0 1.5} {
+        foreach x $strips { dot via1 $x $y }
+        rect m2 [expr {-$edge - 0.25}] [expr {$y - 0.3}] [expr {$edge + 0.25}] [expr {$y + 0.3}]
+        dot via1 [expr {-$edge - 0.25}] $y
+        dot via1 [expr {$edge + 0.25}] $y
+        for {set x [expr {$x1 + 1.9}]} {$x < $x2 - 0.5} {set x [expr {$x + 0.6}]} { dot via2 $x $y }
+    }
+    rect m3 [expr {$x1 + 1.6}] -3.3 [expr {$x2 - 0.2}] [expr {$y2 - 0.76}]
+    set ::varactor_plate [list [expr {$x1 + 1.6}] [expr {$x2 - 0.2}]]
     ring [expr {-$edge - 0.5}] -4 [expr {$edge + 0.5}] 4
-    # gate strap (varp)
-    for {set x [expr {$x1 + 1.5}]} {$x < $x2 - 1} {set x [expr {$x + 4}]} { up3 $x [expr {$y2 - 0.12}] }
-    rect m3 [expr {$x1 + 1}] [expr {$y2 - 0.35}] [expr {$x2 - 1}] [expr {$y2 + 0.25}]
+    # gate strap (varp), 2.85 um tall and fed through a via stack every micron
+    for {set x [expr {$x1 + 1.5}]} {$x < $x2 - 1} {set x [expr {$x + 1}]} { up3 $x [expr {$y2 - 0.12}] }
+    rect m3 [expr {$x1 + 1}] [expr {$y2 - 0.35}] [expr {$x2 - 1}] [expr {$y2 + 2.5}]
     # feed resistor: vtune at the bottom, varp at the top; it sits 0.5 um high to clear the tail ring
     set xr [expr {-$edge - 2.6}]
     place sky130_fd_pr__res_high_po_0p35 XR1 $xr 0.5 {w 2 l 2 wmax 2 guard 0}
@@ -387,19 +395,23 @@ proc draw_bank {} {
     set ::bank_rows [list $y10 $y9]
     foreach {name w nf cy} [list XM10a $switch1_w $switch1_nf $y10 XM9a $switch0_w $switch0_nf $y9] {
         lassign [nfet $name 0 $cy [expr {double($w) / $nf}] 0.15 $nf] strips b
-        # plate p on the even strips, plate n on the odd ones
-        foreach x [every $strips 0] { dot via1 $x [expr {$cy + 1.2}] }
-        foreach x [every $strips 1] { dot via1 $x [expr {$cy - 1.2}] }
-        rect m2 -5.5 [expr {$cy + 0.9}] [expr {[lindex $strips end] + 0.16}] [expr {$cy + 1.5}]
-        rect m2 [expr {[lindex $strips 1] - 0.16}] [expr {$cy - 1.5}] 5.5 [expr {$cy - 0.9}]
-        # each plate bus reaches its met3 strap through a row of via2 along its whole length,
-        # because one cut put several ohms in series with the bank
+        # plate p on the even strips, plate n on the odd ones, four via1 along each strip and
+        # three rows of via2 up to each plate's met3, because the bank's current crosses them
         set east [expr {[lindex $strips end] + 0.16}]
         set west [expr {[lindex $strips 1] - 0.16}]
-        rect m3 -5.5 [expr {$cy + 0.9}] $east [expr {$cy + 1.5}]
-        rect m3 $west [expr {$cy - 1.5}] 5.5 [expr {$cy - 0.9}]
-        for {set x -5.2} {$x < $east - 0.25} {set x [expr {$x + 0.6}]} { dot via2 $x [expr {$cy + 1.2}] }
-        for {set x 5.2} {$x > $west + 0.25} {set x [expr {$x - 0.6}]} { dot via2 $x [expr {$cy - 1.2}] }
+        foreach y {0.8 1.26 1.72 2.18} {
+            foreach x [every $strips 0] { dot via1 $x [expr {$cy + $y}] }
+            foreach x [every $strips 1] { dot via1 $x [expr {$cy - $y}] }
+        }
+        rect m2 -5.5 [expr {$cy + 0.55}] $east [expr {$cy + 2.4}]
+        rect m2 $west [expr {$cy - 2.4}] 5.5 [expr {$cy - 0.55}]
+        # met3 stops short of the m2, 0.4 um clear of C5's tongue above (met3.3d)
+        rect m3 -5.5 [expr {$cy + 0.55}] $east [expr {$cy + 2.25}]
+        rect m3 $west [expr {$cy - 2.25}] 5.5 [expr {$cy - 0.55}]
+        foreach y {0.85 1.45 2.05} {
+            for {set x -5.2} {$x < $east - 0.25} {set x [expr {$x + 0.6}]} { dot via2 $x [expr {$cy + $y}] }
+            for {set x 5.2} {$x > $west + 0.25} {set x [expr {$x - 0.6}]} { dot via2 $x [expr {$cy - $y}] }
+        }
         # gate from the bit line, on the west end of the bottom bar
         dot via1 -2.0 [expr {[lindex $b 1] + 0.12}]
     }
@@ -413,9 +425,9 @@ proc draw_bank {} {
         set far [expr {$inner + $len - 1.08}]
         up3 [expr {-$end}] $cy
         up3 $end $cy
-        rect m3 [expr {-$drop - 0.9}] [expr {$cy - 0.3}] -5.03 [expr {$cy + 1.5}]
-        rect m3 5.03 [expr {$cy - 1.5}] [expr {$drop + 0.9}] [expr {$cy + 0.3}]
-        both m3 [expr {-$drop - 0.9}] [expr {$cy - 0.3}] [expr {-$drop + 0.9}] 20.5
+        rect m3 [expr {-$drop - 1.8}] [expr {$cy - 1.3}] -5.03 [expr {$cy + 2.25}]
+        rect m3 5.03 [expr {$cy - 2.25}] [expr {$drop + 1.8}] [expr {$cy + 1.3}]
+        both m3 [expr {-$drop - 1.8}] [expr {$cy - 1.3}] [expr {-$drop + 1.8}] 20.5
         # pbias: the far ends drop to their line across the axis
         foreach x [list [expr {-$far}] $far] {
             up3 $x $cy
@@ -523,8 +535,13 @@ proc draw_core {} {
     both via4 [expr {0.2 - $trunk}] [expr {$yp - 5.8}] -1.2 [expr {$yc - 3.4}]
 
     # plate straps from the bank up to the bottom plates, varp down to the varactors
-    foreach x {18.5 33.2} { both m3 [expr {-$x - 0.9}] [expr {$yb + 20.0}] [expr {-$x + 0.9}] [expr {$yc + 19.5 * ($x > 30) + 0.6}] }
+    foreach x {18.5 33.2} { both m3 [expr {-$x - 1.8}] [expr {$yb + 20.0}] [expr {-$x + 1.8}] [expr {$yc + 19.5 * ($x > 30) + 0.6}] }
     both m3 -46.0 [expr {$yv + 2.6}] -44.0 [expr {$yc + 1.0}]
+
+    # the varactors' vss plates joined under the pair in met3, so that their channel current
+    # does not cross the thin met1 between the guard rings
+    set far [expr {$xv - [lindex $::varactor_plate 0]}]
+    rect m3 -$far [expr {$yt + 9.3}] $far [expr {$yp - 6.03}]
 
     # vss: the tail ring down to a rail along the bottom, the inverter tap down to the varactor ring
     rect m1 -84 0.5 84 2.5
