@@ -22,3 +22,7 @@ The fixed MIMs C4 and C5 went from 18.2 to 16.5 um a side, in the layout script 
 The sheet's own planted fault (`fixed_cap_copied`) patched the fixed MIMs' lines of the sheet. With the core simulated from its layout that edit no longer reached the circuit: with the patch applied to a copy, `signoff sim signoff/tamedtank.toml osc --corner tt` gave 2.3037 GHz and 884.9 mVpp, exactly as without it. It was dropped. The circuit faults now sit in the tail filter, which stays a schematic, and the layout has a fault of its own.
 
 Two `signoff sim` runs of the tune bench started together on the extraction, at tt and at ss_hot, each with its own `--out`. The ss_hot run finished in 51 s on the schematic of vco_core, said so in its last line, and left no output folder. Runs on the extraction are therefore made from one `signoff sim` at a time, with several corners in it.
+
+## Layout for the tank's loss
+
+The vss plates over the varactors, the wider varactor gate straps and the wider bank plate straps (note on tank loss in a resistance extraction) sit under the tank rail and add about 1 % to the core's capacitance, so every band moved down by about 0.5 %. `signoff sim signoff/tamedtank.toml tune` now gives a lower end of 2.3321 GHz at ss_cold (limit 2.380) and an upper end of 2.5571 GHz at ss_hot (limit 2.504), and osc at tt runs at 2.4295 GHz in band 01 at vtune 0.9 V. tune was run at tt, ss_cold, ss_hot, ff_cold and ff_hot, and `signoff run signoff/vco_core.toml` still finds no uncovered frequency at any corner.

@@ -54,4 +54,4 @@ What works is to let the switch gate ride with its plates and keep the bit line 
 | both | ideal, added to the extraction | 0.052 V | M11c gate-drain, code 01 |
 | R5 and R6 drawn | drawn core | 0.062 V | M9a gate-source, code 01 |
 
-Each figure is from `signoff sim signoff/tamedtank.toml stress --corner ff_hot`. The three middle rows were scratch runs on a hand-edited copy of the extraction, the last is the drawn layout through `make layout extract`. With R5 and R6 drawn, the same bench gives 0.017 V at ff_cold, and 1.840 V for stress_kit at tt. The row stress_kit_ff is met. On this layout stress_junction reads 2.508 V at ff_hot and 2.220 V at tt, still missed for the reason above.
+Each figure is from `signoff sim signoff/tamedtank.toml stress --corner ff_hot`. The three middle rows were scratch runs on a hand-edited copy of the extraction, the last is the drawn layout through `make layout extract`. With R5 and R6 drawn, the same bench gives 0.017 V at ff_cold, and 1.840 V for stress_kit at tt. The row stress_kit_ff is met. After the layout changes for the tank's loss (note on tank loss in a resistance extraction), the same runs give 0.059 V at ff_hot, 0.018 V at ff_cold and 1.841 V for stress_kit at tt. On that layout stress_junction reads 2.480 V at ff_hot and 2.195 V at tt, still missed for the reason above.
