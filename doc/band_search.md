@@ -1,6 +1,6 @@
 # Band search
 
-The band search picks tamedtank's band code at wake-up. While it runs, `hold` is high and the synthesizer keeps its loop open with vtune held at 0.9 V. The logic counts edges of `fdiv` (the VCO divided by 16, about 150 MHz) over a window of 1024 cycles of `clk` (the 32 MHz reference, so 32 us), one band code a window, and compares each count with `target`, the count that the wanted channel would give.
+The band search picks tamedtank's band code at wake-up. While it runs, `hold` is high and the synthesizer keeps its loop open with vtune held at 0.9 V. The logic counts edges of `fdiv` (the VCO divided by 16, about 150 MHz) over a window of 256 cycles of `clk` (the 32 MHz reference, so 8 us), one band code a window, and compares each count with `target`, the count that the wanted channel would give.
 
 A code is not chosen by the nearest count. Each count is scaled by that code's reach ratios, its frequency at vtune 1.6 V and at 0.2 V over its frequency at 0.9 V, which gives the lowest and highest count that the code can reach once the loop closes. The score of a code is the distance from the target to the nearer of the two, and the code with the highest score wins. Scores rise and then fall along the codes, because the bands are monotonic, so we start at code 01 and walk towards the neighbour on the side where the target is nearer the edge, for as long as the score improves. A search therefore takes two windows, or three when it walks from 01 to 11.
 
@@ -15,7 +15,7 @@ The RTL is `rtl/band_search.sv`. The reach ratios are Q2.14 constants in it, pri
 | start | input | 1 | a rising edge starts a search; ignored while pd is high or a search runs |
 | pd | input | 1 | VCO power-down; high aborts a search at the next clk edge |
 | fdiv | input | 1 | VCO divided by 16 |
-| target | input | 15 | wanted count over one window with 2 fraction bits, round(4 f / 16 x 32 us); 19520 for 2.440 GHz |
+| target | input | 15 | wanted count over one window with 2 fraction bits, round(4 f / 16 x 8 us); 4880 for 2.440 GHz |
 | band | output | 2 | band code b1 b0; the code being counted during a search, the chosen code after done |
 | hold | output | 1 | high from the start until done or an abort |
 | done | output | 1 | the search has ended; stays high until the next start or an abort |
@@ -23,7 +23,7 @@ The RTL is `rtl/band_search.sv`. The reach ratios are Q2.14 constants in it, pri
 
 ## Clock crossings
 
-The counter runs on fdiv. The window enable crosses into the fdiv domain through two flops, and the counter clears on the first fdiv edge that sees it. Since the enable takes the same path when it falls, the counted interval is 1024 clk periods within one fdiv period. The counter's own `counting` flag crosses back to clk through two more flops, and the clk side copies the count only after that flag has fallen, so the count is frozen while it crosses. The flow constrains both crossings with `set_max_delay -ignore_clock_latency` of 4 ns and no hold check.
+The counter runs on fdiv. The window enable crosses into the fdiv domain through two flops, and the counter clears on the first fdiv edge that sees it. Since the enable takes the same path when it falls, the counted interval is 256 clk periods within one fdiv period. The counter's own `counting` flag crosses back to clk through two more flops, and the clk side copies the count only after that flag has fallen, so the count is frozen while it crosses. The flow constrains both crossings with `set_max_delay -ignore_clock_latency` of 4 ns and no hold check.
 
 If the flag never rises within a window, no fdiv edge came, and the search ends with done and err and releases hold. If fdiv stops inside a window, the flag never falls, and the same happens after 16 more clk cycles.
 
@@ -32,26 +32,26 @@ If the flag never rises within a window, no fdiv edge came, and the search ends 
 | Step | clk cycles | Time |
 |---|---|---|
 | Wake delay after start | 40 | 1.25 us |
-| Window | 1024 | 32 us |
+| Window | 256 | 8 us |
 | Crossing back, scaling by the ratios (one bit a cycle) and scoring | about 22 | 0.7 us |
 | Settling after a band change | 4 | 0.125 us |
 
-The delay covers the slowest wake of the VCO (0.95 us at ss_cold in the sign-off run). A whole search takes 66.8 us with two windows and 99.5 us with three (testbench, every table). The plan's 2 us window does not fit, for the reason in the next section.
+The delay covers the slowest wake of the VCO (0.95 us at ss_cold in the sign-off run). A whole search takes 18.8 us with two windows and 27.5 us with three (`make logic`, every table). The plan's 2 us window does not fit, for the reason in the next section.
 
 ## Margin arithmetic
 
-Neighbouring bands overlap, and at each corner the switching point between two codes must fall between the channels that only one of them reaches. The tightest case is codes 00 and 01. At ss_hot they overlap by only 3.8 MHz (code 00 reaches down to 2.4485 GHz and code 01 up to 2.4523 GHz), and at ff_cold code 00 stops at 2.4506 GHz. On the 2 MHz channel grid the switching point must therefore lie above 2.450 GHz at ff_cold and below 2.454 GHz at ss_hot. As a multiple of code 01's count at 0.9 V this is 1.04794 to 1.04958, which is 0.078 % either side of its middle.
+Neighbouring bands overlap, and at each corner the switching point between two codes must fall between the channels that only one of them reaches. The tightest case is codes 00 and 01. On the model's tables they overlap by 12.2 MHz at ss_hot (code 00 reaches down to 2.4235 GHz and code 01 up to 2.4357 GHz). Over the five corners the switching point must lie within 1.04610 to 1.05151 times code 01's count at 0.9 V, which is 0.26 % either side of its middle.
 
 | Error | Size | Why |
 |---|---|---|
-| One count | 0.021 % | 4676 counts for code 01 at ss_hot (2.338 GHz / 16 over 32 us) |
-| Rounding of the target | 0.003 % | 2 fraction bits, so at most 1/8 count |
-| 20 mV of vtune hold error | 0.034 to 0.045 % | the slope of each table near 0.9 V |
-| Sum | 0.069 % | against 0.078 % |
+| One count | 0.086 % | 1161 counts for code 01 at ss_hot (2.322 GHz / 16 over 8 us) |
+| Rounding of the target | 0.011 % | 2 fraction bits, so at most 1/8 count |
+| 20 mV of vtune hold error | 0.039 to 0.069 % | the slope of each table near 0.9 V, worst at ss_cold |
+| Sum | 0.166 % | against 0.26 % |
 
-A 4 us window (about 600 counts) makes one count 0.17 %, which fits the plan's 0.8 % of other band pairs but not this one. Every other switching point has at least 0.44 % either side.
+A 4 us window (about 580 counts) makes one count 0.17 %, and the sum of 0.25 % would leave almost nothing of the interval. Earlier tables, taken from transistor sweeps of the core before its last layout revision, gave only 3.8 MHz of overlap at ss_hot and needed a 32 us window (note on the band-search margin).
 
-The reach ratios of different corners differ by up to 0.8 %, which is more than the overlap of codes 00 and 01. The least favourable ratio over all five corners would move the switching point to 1.0446, and 2.450 GHz at ff_cold would get code 00, which cannot reach it. So each ratio is the least favourable over the corners at which that edge of that code bounds a channel between 2.380 and 2.504 GHz. The high ratio of codes 01, 10 and 11 is then moved so that each switching point lies at the middle of its allowed interval over all corners. `scripts/reach_ratios.py` prints the intervals and the constants. The ratios come from the provisional tables, whose 200 mV steps interpolate 0.9 V between 0.8 and 1.0 V, so they must be printed again when the model writes its 50 mV tables.
+The reach ratios of different corners differ by up to 0.8 %, which is more than the interval. The least favourable ratio over all five corners would move the switching point out of it, so each ratio is the least favourable over the corners at which that edge of that code bounds a channel between 2.380 and 2.504 GHz. The high ratio of codes 01, 10 and 11 is then moved so that each switching point lies at the middle of its allowed interval over all corners. `scripts/reach_ratios.py` prints the intervals and the constants from the tables that `make model` writes, and they must be printed again whenever those tables change. The model's own bench runs this testbench on its fresh table at every corner (row band_failures), so a stale constant fails the sign-off.
 
 ## Testbench
 
@@ -71,15 +71,12 @@ The fdiv phase moves each window's count by up to one. The reset test (`rtl/band
 
 ## Results
 
-The testbench figures come from `signoff sim signoff/tamedtank.toml band_search --corner tt` (the bench has no corner of its own and runs all five tables), and the flow's from one `python3 scripts/band_flow.py`, both on this revision. The flow took 9 minutes of wall time on two cores, most of it in global and detailed routing. No whole `signoff run` was made.
+The figures come from the sign-off run named in the datasheet (benches band_search and band_flow, which have no corner of their own) and from `make logic` on this revision.
 
 | Figure | Result | Command |
 |---|---|---|
-| Testbench failures, five provisional tables, 378 channel searches each and the special cases | 0 | `make logic` |
-| Longest search | 99.5 us | `make logic` |
+| Testbench failures, five tables from the model, 378 channel searches each and the special cases | 0 | `make logic` |
+| Longest search | 27.5 us | `make logic` |
 | Unknown outputs after reset, RTL | 0 | `make logic` |
-| Unknown outputs after reset, routed netlist | 0 | `make flow` |
-| Worst slack, setup and hold, slow and fast corners, 5 % derate | 0.031 ns (hold; setup 0.137 ns) | `make flow` |
-| Routing violations | 0 | `make flow` |
 
-The planted fault `tests/faults/threshold_off_by_one.patch` types each high ratio from the row of the code above. On a patched copy of this revision, `signoff sim signoff/tamedtank.toml band_search --corner tt` gives 37 failures (21 at ff_cold, 12 at ss_hot, 4 at ff_hot, none at tt and ss_cold), so logic_bench fails.
+The flow's slack and routing figures are in the datasheet. The planted fault `tests/faults/threshold_off_by_one.patch` types each high ratio from the row of the code above. On a patched copy of this revision, `python3 scripts/band_bench.py tests/cases/vco_table_*.txt` gives 6 failures, so logic_bench fails.

@@ -19,3 +19,9 @@ Window lengths were tried in a scratch Python copy of the search (same fixed poi
 | 1024 (32 us) | 4680 | phase only (one count) | 0 over a range of 13 codes of the 01 high ratio |
 
 The design uses 1024 cycles, so one count of error fits at every corner, and a search takes 67 to 99 us. An added or dropped edge on top of the phase does not fit. A VCO whose bands 00 and 01 overlap by 0.8 % at ss_hot would let the window return to a few microseconds.
+
+## With the model's tables
+
+The layout revision that cut the tank's loss in a resistance extraction moved every band down by about 0.5 %, and `make model` then wrote 50 mV tables from the model at each corner. On those tables codes 00 and 01 overlap by 12.2 MHz at ss_hot and 26.7 MHz at ff_cold, and `scripts/reach_ratios.py` puts the switching point in 1.04610 to 1.05151 times code 01's count, that is 0.26 % either side of its middle. The ratios in the RTL were printed again from these tables.
+
+The window is now 256 cycles (8 us). One count is 0.086 % at ss_hot (1161 counts), the target's rounding 0.011 % and 20 mV of vtune hold error at most 0.069 % (ss_cold), 0.166 % in all. `make logic` gives 0 failures on the five tables with a longest search of 27.5 us (18.8 us with two windows), against 99.5 us with the 1024-cycle window. The added or dropped edge on top of the phase was not rerun in the Python copy at this window.
