@@ -121,8 +121,12 @@ pex-rc: setup netlist layout
 model: setup netlist extract
 	$(PYTHON) scripts/model_record.py
 
-datasheet:
-	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
+# The datasheet quotes the newest sign-off run of each configuration, made here if there is none
+datasheet: build/signoff/tamedtank/report.json build/signoff/vco_core/report.json
+	$(PYTHON) scripts/datasheet.py
+
+build/signoff/%/report.json: | setup netlist extract
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the varactor referred to vdd, supply pushing equals Kvco.
      - phase noise in use
      - Removed by the MIM coupling of R2; the varactor sees vtune against vss.
-     - ``make pushing`` (bench pushing, tt, band 01, vdd 1.78 to 1.82 V, core from its extraction, ``runs/pushing.md``): 13.2, 9.9 and 9.3 MHz/V at vtune 0.2, 0.9 and 1.6 V, against a Kvco of about 260 MHz/V at vtune 0.2 V. The datasheet quotes this record.
+     - ``make pushing`` (bench pushing, tt, band 01, vdd 1.78 to 1.82 V, core from its extraction, ``runs/pushing.md``): 13.2, 9.7 and 9.2 MHz/V at vtune 0.2, 0.9 and 1.6 V, against a Kvco of about 260 MHz/V at vtune 0.2 V. The datasheet quotes this record.
    * - R4
      - A PMOS diode stacked on an NMOS diode does not fit 1.62 V.
      - breaks every row at 1.62 V
@@ -103,7 +103,7 @@ Wake-up is now 0.35 to 0.95 us over the corners, against 0.37 to 0.85 us before 
 Corners, mismatch and the drawn core
 ------------------------------------
 
-Once the first circuit met every row at the five corners, its review found the cases below, and the plan's second review added T1 to T5 (T2, T3 and T5 concern the model and the band search, which are not built yet). Each case was fixed at its cause or is listed in ``signoff/pending``.
+Once the first circuit met every row at the five corners, its review found the cases below, and the plan's second review added T1 to T5 (T2, T3 and T5 concern the model and the band search, and have their own section below). Each case was fixed at its cause or is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ Once the first circuit met every row at the five corners, its review found the c
      - The first rule held any junction to 1.95 V, which the 1.98 V supply alone breaks at ff, and the bench ran codes 00 and 11 only.
      - stress rule cannot hold
      - Rows on the kit's terms: Vgs, Vgd and Vds at most 1.95 V at tt and ss, at most 0.1 V above the supply at ff, every MIM at most 5 V; all four codes, and the core's reference devices added.
-     - stress_kit 1.872 V (tt) and stress_mim 2.41 V (ff_hot), met. stress_kit_ff 0.089 V on the schematic but 0.121 V on the extracted core at ff_hot, from b0 riding over vdd at code 01; open and listed with its fix (note on device stress).
+     - stress_kit 1.841 V (tt) and stress_mim 2.41 V (ff_hot), met. stress_kit_ff first gave 0.121 V on the extracted core at ff_hot, because the bank plates' common-mode ripple reached b0 through the switch channel and the 1 kohm driver could not hold it. A decoupling MIM on each bit made it worse (0.178 V), since the switch gate then stood still while its plates swung. Each switch gate now reaches its bit through its own 10 kohm res_high_po, so it rides with its plates and the bit line stays quiet: 0.059 V at ff_hot, met (note on device stress).
    * - Bias headroom coverage
      - bias_op's headroom list missed the vsd follower and its reference.
      - headroom unchecked
@@ -158,12 +158,12 @@ Once the first circuit met every row at the five corners, its review found the c
      - A capacitance-only extraction cannot see the tank rails' resistance, which at ff_cold, code 11 could take swing and start-up margin under their limits.
      - passes in CI, fails in silicon
      - Rails of stacked met4 and met5, 71.5 um wide, with the MIMs at the inductor's pins. make layout prints each rail's resistance, 0.088 ohm a side at most, and fails above 0.1 ohm. The bank's plate buses now reach their straps through a row of via2 instead of one cut.
-     - make pex-rc (runs/pex-rc.md, ff_cold, code 11): the resistance extraction still loses about a quarter of the tank's Rp against the capacitance extraction, taking swing under 400 mVpp and the margin under 2 there. Open and listed as tank_resistance (note on tank loss in a resistance extraction).
+     - The tank_ac step of make pex-rc (ff_cold, code 11): Rp 244 ohm on the schematic, 233 on the capacitance extraction and 178 on the resistance extraction before, 195 after via arrays on the switch and pair fingers, wider varactor gate and plate straps, and met3 vss plates joining the varactors' channels; start-up margin 2.19 after (2.00 before). The swing on the resistance extraction is not recorded yet, because its transient had not ended. Open and listed as tank_resistance (note on tank loss in a resistance extraction).
    * - T4
      - The extracted core, core_coverage, the model and the flow could push CI past 30 minutes.
      - CI too slow
      - Magic's extraction has one device per finger and simulated ten times slower, so the benches run it with parallel fingers merged (note on simulating the extracted core).
-     - One whole run of each configuration on 8 cores (doc/notes/cpu.md): 6 min 38 s and 42 CPU-minutes for the main one, 34 s for the core's.
+     - One whole run of each configuration on 8 cores after each step (doc/notes/cpu.md). After the drawn core: 6 min 38 s and 42 CPU-minutes for the main one, 34 s for the core's. After the model and the band search: 22 min 20 s and 90 CPU-minutes for the main one while other runs shared the machine, with the flow (13 minutes on two cores) the longest item.
 
 The drawn core changed the plan in these places, each run through the whole sign-off:
 
@@ -171,3 +171,45 @@ The drawn core changed the plan in these places, each run through the whole sign
 - The fixed MIMs are 16.5 um a side rather than 18.43, because the extraction adds wiring capacitance and a term over every MIM (note on frequency on the extracted core).
 - The tail gate pull-down is stronger, and the window is held open while the supply rises.
 - tank_ac reads the start-up margin at the tank's pins, and every bench runs the core from its extraction with fingers merged.
+
+Model, band search and datasheet
+--------------------------------
+
+The third step built the behavioural model, the band search and the datasheet. Cases T2, T3 and T5 of the plan's second review concern them, and one more case turned up while the band search was sized. Results are from the sign-off run that the datasheet names, unless a command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - T2
+     - Without a settled fdiv the search hangs (no edge, so done never rises and hold keeps the loop open) or miscounts (a start at pd release loses part of the first window).
+     - deadlock or a band that cannot lock
+     - A start delay of 40 clk cycles (1.25 us) against the slowest wake of 0.91 us, a time-out per window that raises err and releases hold, a 16-cycle time-out if fdiv stops inside a window, and pd as an abort that releases hold within one clk period.
+     - Row logic_bench: 0 failures. The testbench covers fdiv absent, fdiv stopping, the VCO running only 1.1 us after start, a start 20 us late, a start while pd is high and a pd pulse inside a window followed by a fresh search. Met.
+   * - T3
+     - Choosing the nearest count at vtune 0.9 V leaves only about 0.8 % of margin at the band boundaries, which one count, the target's rounding and 20 mV of vtune hold error use up.
+     - wrong band
+     - Choice by reach: each count is scaled by its code's reach ratios (fixed point in the RTL, printed by ``scripts/reach_ratios.py`` from the model's tables) and the code with the most margin wins, walking from code 01 while the margin grows. The window is 256 clk cycles (8 us), sized on the tightest pair, codes 00 and 01 at ss_hot (note on the band-search margin).
+     - Row logic_bench over every 2 MHz channel at the five corners' tables, vtune held at 0.88 and 0.92 V, three fdiv phases: 0 failures. Longest search 27.5 us. The planted fault threshold_off_by_one gives 6 failures on a patched copy and is caught in the sign-off run. Met.
+   * - T5
+     - Tables committed for the logic bench go stale when the layout moves the bands.
+     - logic passes against an old VCO
+     - The model's command bench writes its own corner's table and runs the same testbench on it (row band_failures, every corner). The committed tables name their generator (``make model``).
+     - This happened once: the layout revision that cut the tank's loss moved the bands by about 0.5 %, and the model bench gave 2 failures at ff_cold with the ratios of the earlier tables. The ratios were printed again from the new tables. Row band_failures: 0 at every corner. A planted 1 % band shift was not added as a fault. Met.
+   * - Band overlap and search time
+     - Transistor sweeps of the core before its last layout revision gave codes 00 and 01 only 3.8 MHz of overlap at ss_hot, which needed a 32 us window and a 99.5 us search, long against a sub-microsecond wake.
+     - slow band search
+     - The overlap grew to 12.2 MHz with the revised core, which allowed the 8 us window.
+     - make logic: 18.8 us with two windows, 27.5 us with three. A VCO with wider band overlap would allow a shorter window still. Not done.
+   * - R8 and the model's noise
+     - The model's phase-noise estimate must hold the tail's noise that converts to frequency.
+     - phase noise underestimated
+     - The model adds an AM-to-FM term of the tail noise at 1 MHz, with df/dItail taken from the model itself.
+     - Row phase_noise: -115.9 dBc/Hz worst (ff_cold), stretch met, tail the largest term at every corner. The 1 MHz tail-modulation run on transistors was not done.
+
+The planted circuit fault band_bits_swapped (the band bits crossed where the top level instantiates vco) moves the model's agreement with the transistors from 0.4 % to 4.2 % at tt and is caught by model_agreement. The model's estimate has no flicker corner, and the tail's thermal density is read at 300 MHz rather than at twice the carrier, as the model's page says.

@@ -1,0 +1,192 @@
+"""Write doc/datasheet.md from the sign-off runs in build/signoff and the records in runs/."""
+import datetime
+import glob
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+MAIN = "build/signoff/tamedtank"
+CORE = "build/signoff/vco_core"
+OUT = "doc/datasheet.md"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+# benches that run at no corner of their own
+LOGIC = ["band_search", "band_flow"]
+
+# where each bench's figure comes from
+SOURCE = {
+    "tune": "extracted core", "osc": "extracted core", "startup": "extracted core", "sleep": "extracted core",
+    "wake": "schematic bias and filter, extracted core", "bias_start": "schematic bias",
+    "model": "model, parameters from the extracted core", "band_search": "RTL in Icarus", "band_flow": "OpenROAD flow",
+    "core_tune": "extracted core alone",
+}
+PLOTS = [
+    ("Tuning curves of every band code at tt", "../runs/tune.png", "make tune"),
+    ("Kvco against vtune at tt", "../runs/tune-kvco.png", "make tune"),
+    ("Wake-up at tt, band 01, vtune 0.9 V", "../runs/wakefull.png", "make wakefull"),
+    ("Phase noise against offset with its terms, tt (model estimate)", "../runs/model_pn.png", "make model"),
+    ("Layout of the drawn core", "vco_core_layout.png", "make picture"),
+]
+
+
+def fail(message):
+    sys.exit(f"datasheet: {message}")
+
+
+def read(path):
+    if not os.path.isfile(path):
+        fail(f"{path} is missing; run the make target that writes it")
+    return open(path).read()
+
+
+def report(folder):
+    data = json.loads(read(os.path.join(folder, "report.json")))
+    changed = [path for path, digest in data["inputs"].items()
+               if not os.path.isfile(path) or hashlib.sha256(open(path, "rb").read()).hexdigest() != digest]
+    if changed:
+        fail(f"the sign-off run in {folder} is older than these files, so run it again: {', '.join(changed)}")
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(folder, "report.json")), datetime.timezone.utc)
+    return data, stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def result_table(folder):
+    """Rows of signoff's own result table, keyed by the row's description."""
+    rows = {}
+    for line in read(os.path.join(folder, "spec", "table.md")).splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            fail(f"unread line in {folder}/spec/table.md: {line}")
+        about, limit, worst, unit, where, least, greatest, status = cells
+        rows[about] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
+    return rows
+
+
+def figures_in(pattern, name):
+    """Every value of one printed figure in the logs of a bench's run folders."""
+    values = {}
+    for path in sorted(glob.glob(pattern)):
+        found = re.findall(rf"^{name} = (\S+)$", open(path).read(), re.M)
+        if found:
+            values[path] = float(found[-1])
+    return values
+
+
+def section(text, heading):
+    """The body of one '## heading' section of a record."""
+    match = re.search(rf"^## {re.escape(heading)}\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not match:
+        fail(f"no section '{heading}'")
+    return match.group(1).strip()
+
+
+def spec_lines(limits, rows):
+    lines = ["| Row | Limit | Result | Worst corner | Status | Source |", "|---|---|---|---|---|---|"]
+    for spec in limits:
+        row = rows.get(spec["about"])
+        if row is None:
+            fail(f"row {spec['name']} is not in the sign-off table")
+        status = row["status"].replace(" on the schematic", "").replace(" on the layout", "")
+        result = f"{row['worst']} {row['unit']}".strip() if row["worst"] else "not measured"
+        limit = f"{row['limit']} {row['unit']}".strip()
+        bench = spec["figure"].split(".")[0]
+        where = "no corner" if bench in LOGIC else row["where"]
+        lines.append(f"| {spec['about']} | {limit} | {result} | {where} | {status} | {SOURCE.get(bench, 'transistors')} |")
+    return lines
+
+
+def current_lines():
+    lines = ["| Corner | Running (mA) |", "|---|---|"]
+    for corner in CORNERS:
+        log = os.path.join(MAIN, "spec", "osc", corner, "post.log")
+        text = read(log)
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+        if "idd_ma" not in figures:
+            fail(f"no idd_ma in {log}")
+        lines.append(f"| {corner} | {float(figures['idd_ma']):.2f} |")
+    return lines
+
+
+main, main_stamp = report(MAIN)
+core, core_stamp = report(CORE)
+commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+limits = tomllib.load(open("signoff/tamedtank.limits.toml", "rb"))["spec"]
+core_limits = tomllib.load(open("signoff/vco_core.limits.toml", "rb"))["spec"]
+rows = result_table(MAIN)
+core_rows = result_table(CORE)
+model = read("runs/model.md")
+search = figures_in(os.path.join(MAIN, "spec", "band_search", "*", "*.log"), "search_us")
+if not search:
+    fail("the band_search run printed no search_us")
+
+text = []
+text += ["# tamedtank datasheet", "",
+         "tamedtank is a 2.4 GHz LC VCO with its own bias, in SKY130 on 1.8 V devices, for the synthesizer of a "
+         "duty-cycled radio. It wakes from power-down to steady amplitude in under a microsecond at every corner, "
+         "because a switch bypasses the tail filter's resistor for a timed window after each wake. An NMOS "
+         "cross-coupled pair on a cascode tail mirror drives an external 2 nH differential inductor. Inversion-mode "
+         "varactors tune it over about 6 % in each of four bands, picked by two band bits, and AC-coupled source "
+         "followers drive the divider's NMOS input pair.", "",
+         f"Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff {main['version']}, verdict "
+         f"{main['verdict']}, report written {main_stamp}) and `signoff run signoff/vco_core.toml` (verdict "
+         f"{core['verdict']}, {core_stamp}). The files that each run records as its inputs match those of the tree at {commit}, "
+         "on which this datasheet was written. Where a table or plot names a make target, its figures come from that "
+         "target's record in `runs/` instead. "
+         "Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, "
+         "and ff at 1.98 V and -40 or 85 C, each with its passives' corner.", ""]
+
+text += ["## Pins", "",
+         "| Pin | Direction | Description |", "|---|---|---|",
+         "| vdd, vss | supply | 1.62 to 1.98 V; the inductor's centre tap is vdd |",
+         "| pd | input | power-down, 1.8 V CMOS, high is off; any pulse gives a complete power-down and wake |",
+         "| b1, b0 | input | band code; 00 is the highest band, 11 the lowest |",
+         "| vtune | input | 0.2 to 1.6 V, high impedance; frequency falls as vtune rises |",
+         "| outp, outn | output | AC-coupled follower outputs at about 1.25 V for the divider's input pair |",
+         "| tankp, tankn | analog | the inductor's pins on the drawn core's top edge |", ""]
+
+text += ["## Specification", "",
+         "Worst value over the five corners, as the sign-off run gave it. A stretch row gates nothing.", ""]
+text += spec_lines(limits, rows)
+text += ["", "The drawn core alone, with the inductor, the followers as its load and ideal bias:", ""]
+text += spec_lines(core_limits, core_rows)
+text += [""]
+
+text += ["## Curves", ""]
+for title, path, target in PLOTS:
+    if not os.path.isfile(os.path.join("doc", path)):
+        fail(f"plot {path} is missing; run {target}")
+    text += [f"{title} (`{target}`):", "", f"![{title}]({path})", ""]
+
+text += ["## Supply current", "", "Bench osc at band 01, vtune 0.9 V, in the sign-off run.", ""]
+text += current_lines()
+text += [""]
+
+text += ["## Supply pushing", ""]
+text += [line for line in read("runs/pushing.md").splitlines() if line.startswith("|")]
+text += ["", "From `make pushing`, recorded in `runs/pushing.md`.", ""]
+
+budget = [line for line in section(model, "Frequency error budget").splitlines() if not line.startswith("![")]
+noise = [line for line in section(model, "Phase-noise budget").splitlines() if not line.startswith("![")]
+text += ["## Error budget", "", "### Frequency", ""] + budget + ["", "### Phase noise (model estimate)", ""] + noise
+text += ["", "From `make model`, recorded in `runs/model.md`.", ""]
+
+text += ["## Band search", "",
+         f"The longest search from start to done over every channel and corner table of the logic bench is "
+         f"{max(search.values()):.2f} us (bench band_search in the sign-off run). Its logic is described in "
+         "`doc/band_search.md`.", ""]
+
+missed = [spec["name"] for spec in limits + core_limits
+          if not (rows.get(spec["about"]) or core_rows.get(spec["about"]))["status"].startswith("met")]
+summary = f"Rows above not met: {', '.join(missed)}." if missed else "Every row above is met."
+text += ["## Open items", "",
+         f"{summary} The sign-off run also holds the project's own rows from the design review. Everything open "
+         "stands in `signoff/pending` with its reason:", ""]
+for line in read("signoff/pending").splitlines():
+    key, _, reason = line.partition("  ")
+    text += [f"- {key.split(':')[-1]}: {reason.strip()}"]
+text += [""]
+
+open(OUT, "w").write("\n".join(text))
+print(f"wrote {OUT}")

@@ -32,20 +32,23 @@ Every figure below comes from one `signoff run signoff/tamedtank.toml` of this r
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Lower end of tuning coverage | at most 2.380 GHz | 2.342 GHz | ss_cold | extracted core |
-| Upper end of tuning coverage | at least 2.504 GHz | 2.573 GHz | ss_hot | extracted core |
-| Divider-input swing, least over codes and vtune | at least 400 mVpp | 554 mVpp | ff_cold | extracted core |
-| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.440 GHz | tt | extracted core |
-| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 677 mVpp | ff_cold | extracted core |
+| Lower end of tuning coverage | at most 2.380 GHz | 2.332 GHz | ss_cold | extracted core |
+| Upper end of tuning coverage | at least 2.504 GHz | 2.557 GHz | ss_hot | extracted core |
+| Divider-input swing, least over codes and vtune | at least 400 mVpp | 552 mVpp | ff_cold | extracted core |
+| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.430 GHz | tt | extracted core |
+| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 670 mVpp | ff_cold | extracted core |
 | Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.908 us | ss_cold | schematic bias and filter, extracted core |
 | Start-up in each of 20 mismatch samples | every sample | 20 of 20 | ss_hot | extracted core |
 | Reference start-up on supply ramps and pd pulses | starts | starts | every corner | schematic bias |
 | Supply current, running | at most 8 mA | 4.16 mA | tt | extracted core |
 | Supply current, powered down | at most 2 uA | 0.12 uA | ff_hot | extracted core |
 | Tuning coverage of the core alone (`signoff/vco_core.toml`) | 0 MHz uncovered | 0 MHz | every corner | extracted core |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | not built | | model |
-| Model against transistors | at most 1 % | not built | | model |
-| Band-search logic rows | | not built | | logic |
+| Phase noise at 1 MHz from 2.44 GHz (stretch -114) | at most -108 dBc/Hz | -115.9 dBc/Hz | ff_cold | model estimate |
+| Model against transistors, band 01, vtune 0.9 V | at most 1 % | 0.70 % | ss_cold | model against extracted core |
+| Band-search testbench failures | 0 | 0 | no corner, five VCO tables | logic in Icarus |
+| Band-search outputs unknown after reset | 0 | 0 | no corner | logic in Icarus |
+| Band-search worst slack, slow and fast, 5 % derate | at least 0 ns | 0.048 ns | no corner | OpenROAD flow, sky130hd |
+| Band-search routing violations | 0 | 0 | no corner | OpenROAD flow, sky130hd |
 
 The project adds rows of its own from the design review, in the same run:
 
@@ -53,22 +56,23 @@ The project adds rows of its own from the design review, in the same run:
 |---|---|---|---|
 | Divider tail Vds over Vdsat | at least 100 mV | 176 mV | ss_hot |
 | Bias devices' Vds over Vdsat | at least 100 mV | 147 mV | ss_hot |
-| Vgs, Vgd and Vds of tank-side devices (tt, ss) | at most 1.95 V | 1.87 V | tt |
-| The same above the supply (ff) | at most 0.1 V | 0.121 V, missed | ff_hot |
+| Vgs, Vgd and Vds of tank-side devices (tt, ss) | at most 1.95 V | 1.84 V | tt |
+| The same above the supply (ff) | at most 0.1 V | 0.059 V | ff_hot |
 | Across any MIM | at most 5 V | 2.41 V | ff_hot |
-| Any oxide or junction, body included | at most 1.95 V | 2.49 V, missed | ff_hot |
-| Start-up margin (running pair's negative conductance over tank loss) | at least 2 | 2.21 | ss_hot |
+| Any oxide or junction, body included | at most 1.95 V | 2.48 V, missed | ff_hot |
+| Start-up margin (running pair's negative conductance over tank loss) | at least 2 | 2.19 | ss_hot |
 | Tail current noise at 1 MHz | at most 120 pA/rtHz | 82 pA/rtHz | ff_hot |
 | Noise across the varactors at 1 MHz | at most 6 nV/rtHz | 5.6 nV/rtHz | ss_hot |
 | Frequency settled after a 0.2 V vtune step (tt) | at most 1 us | 0.04 us | tt |
 | Largest frequency rise over vtune, codes 00 and 11 | at most 0 MHz | 0 MHz | every corner |
 | Tail overshoot after a pd pulse during a wake | at most 5 % | 0.49 % | ff_hot |
 | Tail settled after power-on ramps | at most 2 us | 0.85 us | ss_cold |
-| Wake-up in 10 mismatch samples | at most 2 us | 0.96 us | ss_cold |
+| Wake-up in 10 mismatch samples | at most 2 us | 0.97 us | ss_cold |
+| Band-search failures on the model's fresh table of each corner | 0 | 0 | every corner |
 
-Wake-up splits into 0.32 to 0.90 us of tail settling and 6 to 9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 22 to 357 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. That includes one finding outside CI: a resistance extraction of the core (`make pex-rc`, `runs/pex-rc.md`) loses more of the tank's Rp than the capacitance extraction shows.
+Wake-up splits into 0.32 to 0.90 us of tail settling and 6 to 9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 22 to 357 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. That includes one finding outside CI: a resistance extraction of the core (`make pex-rc`) loses more of the tank's Rp than the capacitance extraction shows, 195 against 233 ohm at ff_cold, code 11, with a start-up margin of 2.19 there. The divider swing on that extraction is not recorded yet, because its transient runs for over an hour.
 
-Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`) and the resistance extraction (`make pex-rc`, `runs/pex-rc.md`).
+Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`), supply pushing at band 01 (`make pushing`, `runs/pushing.md`) and the model's table and error budget (`make model`, `runs/model.md`). `make pex-rc` writes `runs/pex-rc.md`, which this revision does not hold yet.
 
 ## Ports
 
@@ -84,19 +88,21 @@ Longer records that CI does not run are in `runs/`, each made by a make target o
 
 | Cell | Source | Contents |
 |---|---|---|
-| vco_core | `xschem/vco_core.sch`, drawn by `layout/vco_core.tcl` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors with their channel on vss behind 2.9 pF MIM fed through 0.5 kohm, fixed MIM, two bank bits with switches and plate bias |
+| vco_core | `xschem/vco_core.sch`, drawn by `layout/vco_core.tcl` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors with their channel on vss behind 2.9 pF MIM fed through 0.5 kohm, fixed MIM, two bank bits with switches and plate bias, bank switch gates fed through 10 kohm from their bits |
 | bias | `xschem/bias.sch` | weak-inversion beta multiplier on res_high_po, start-up, power-down, iref, raw casc, vbf, idly, vbank and vocm |
 | tail_filter | `xschem/tail_filter.sch` | power-down latch, Rf and Cf, filter on casc, their bypass switches, window delay on a MIM capacitor, supply-ramp hold of the window, gate pull-down |
 | follower | `xschem/follower.sch` | NMOS source follower with a 0.5 mA sink, MIM coupling and res_high_po bias to vocm (used twice) |
 | inductor | `spice/inductor.spice` | lumped 2 nH in two halves, series loss for Q 12 at 2.44 GHz |
 | vco | `spice/vco.spice` | core, bias, tail filter and followers; brings the tank out |
 | tamedtank | `spice/tamedtank.spice` | vco and inductor |
+| band_search | `rtl/band_search.sv` | SystemVerilog band search that picks the band code at wake-up by counting fdiv per code (`doc/band_search.md`) |
+| model | `model/` | Python model of frequency, amplitude, wake-up and phase noise, with parameters from block benches at each corner (`doc/model.md`) |
 
 Leaf cells are xschem schematics, netlisted at build time with the kit's xschemrc into `build/netlist/`. The core's layout is drawn at build time too, by Magic into `build/`, and `make extract` takes its extraction through signoff and merges the parallel fingers (`scripts/merge_fingers.py`) into the netlist that both configurations simulate. The benches in `bench/` are plain ngspice decks, and `measure/` holds the Python that their post scripts use.
 
 ## Using it
 
-The project needs ngspice, xschem, Magic, GNU make, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that holds every figure to the specification. Two commands do all the set-up on a fresh machine:
+The project needs ngspice, xschem, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, GNU make, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that holds every figure to the specification. Two commands do all the set-up on a fresh machine:
 
 ```
 make typ     # the whole oscillator at tt: frequency, swing and current
@@ -107,7 +113,8 @@ make test    # pytest, then signoff run on each configuration in signoff/
 |---|---|
 | `make typ` | runs the osc bench at tt and prints frequency, divider-input swing and supply current |
 | `make wake CORNER=ss TEMP=85` | runs the bias-settling and envelope benches at that corner and prints their sum |
-| `make tune` | sweeps vtune from 0.2 to 1.6 V on each of the four band codes and records a table and a plot in `runs/` |
+| `make tune` | sweeps vtune from 0.2 to 1.6 V in 0.1 V steps on each of the four band codes and records a table, Kvco and plots in `runs/` |
+| `make pushing` | frequency against the IP's supply at band 01, recorded in `runs/` |
 | `make wakefull` | runs the whole enable-to-steady transient at tt and records it in `runs/` |
 | `make pulses` | tail recovery after pd pulses from 0.3 ns to 1 us, from steady running at tt, ss_cold and ff_cold and during a wake at every corner |
 | `make layout` | draws the core in Magic into `build/`, checks each piece and the whole in Magic's full DRC, and prints the tank rails' resistance |
@@ -117,12 +124,18 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | `make pex-rc` | one resistance extraction of the core at ff_cold, code 11, against the capacitance extraction, recorded in `runs/` |
 | `make crossings` | the shortest bench of each block at the three crossings of the specification's ranges, recorded in `runs/` |
 | `make test` | what CI runs |
-| `make model`, `make datasheet` | not built yet; they stop with a message |
+| `make model` | the model at every corner and at the error budget's points; prints its table, writes the VCO tables in `tests/cases/` and `runs/model.md` |
+| `make logic` | the band search's testbench on every committed VCO table, then its reset test |
+| `make flow` | the band search through the stock OpenROAD flow on sky130hd, into `build/flow` |
+| `make datasheet` | writes `doc/datasheet.md` from the newest sign-off run of each configuration, running them first if there are none |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Documents
 
+- `doc/datasheet.md`: what a user of the IP needs, from one sign-off run.
 - `doc/design_review.rst`: the review of the plan, case by case, with the run that covers each.
+- `doc/model.md`: the behavioural model, its parameters and its error budget.
+- `doc/band_search.md`: the band-search logic, its margin and its testbench.
 - `doc/vco_core_layout.md`: the drawn core, its floorplan, tank rails and checks.
 - `doc/notes/`: each design failure met so far, its cause and its fix; `doc/notes/cpu.md` keeps the run times.

@@ -43,3 +43,24 @@ Magic extracts one device per finger, and with that netlist every bench ran abou
 | core_tune (`signoff/vco_core.toml`) | about 20 s | 5 | about 100 s |
 
 One whole `time signoff run signoff/tamedtank.toml` took 6 min 38 s of wall time and 42 CPU-minutes, and `time signoff run signoff/vco_core.toml` took 34 s and 2 CPU-minutes, both on 8 cores with one other simulation (make pex-rc) sharing the machine. On 2 cores the same work comes to about 23 minutes by the CPU time, inside the 30 minutes aimed at; that was not run.
+
+## With the model and the band search
+
+One whole `time signoff run signoff/tamedtank.toml` of this revision took 22 min 20 s of wall time and 90 CPU-minutes on 8 cores, and `time signoff run signoff/vco_core.toml` took 1 min 25 s and 3 CPU-minutes. Both ran while a standalone run of the flow (two cores), `make pex-rc` (one core) and each other shared the machine, so every bench ran slower than alone. These are the times of each bench in that run (time from a run folder's first file to its last):
+
+| Bench | One run | Runs | Time in the run |
+|---|---|---|---|
+| band_flow | 789 s | 1 | 13.2 min of wall time on two cores |
+| startup | 81 s | 20 | 22.0 min |
+| wake | 97 s | 5, and 10 samples of wake_mismatch | 20.7 min |
+| tune | 153 s | 5 | 11.9 min |
+| stress | 131 s | 5 | 10.3 min |
+| model | 120 s | 5 | 8.8 min |
+| tune_slope | 104 s | 5 | 8.0 min |
+| vtune_step | 311 s | 1 | 5.2 min |
+| osc | 74 s | 5 | 5.1 min |
+| bias_start | 26 s | 5 | 1.9 min |
+| band_search | 37 s | 1 | 0.6 min |
+| the other five benches | 8 s or less | 21 | 1.3 min |
+
+The four faults took 181 s of wall time together. The flow is the longest single item, so the whole run cannot end sooner than the flow does; alone on the machine the flow took about 9 minutes (`python3 scripts/band_flow.py`, two cores). The last clean-clone CI run before this step passed in 452 s.
