@@ -5,9 +5,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
+import command_deck
 from measure import MeasureError, figure_of_merit, load_wrdata, read_figures, settling_time_pct, steady_oscillation
 from model import ParameterError, Vco, read_parameters, read_tank
-from model.table import TableError, write_table
+from model.table import write_table
 from model.vco import CARRIER, MAIN_CODE, MAIN_TUNE, OFFSET
 
 RELEASE = 2e-6
@@ -23,31 +24,14 @@ def fail(message):
 
 
 def simulate(deck, outputs=()):
-    for output in outputs:
-        if os.path.exists(os.path.join(RUN, output)):
-            os.remove(os.path.join(RUN, output))
-    body = open(os.path.join(ROOT, "bench", deck)).read().split("\n", 1)[1]
-    text = "\n".join([deck, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", body])
-    path = os.path.join(RUN, deck)
-    open(path, "w").write(text)
-    log = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
-    open(path.replace(".sp", ".log"), "w").write(log.stdout + log.stderr)
-    if log.returncode != 0 or "rror" in log.stdout + log.stderr:
-        fail(f"{deck} failed, see {path.replace('.sp', '.log')}")
-    return log.stdout
+    return command_deck.simulate("model", deck, RUN, outputs)
 
 
 def printed(out, names):
-    try:
-        return read_figures(out, names)
-    except MeasureError as error:
-        fail(error)
+    return command_deck.printed("model", out, names)
 
 
-# ngspice finds the project's includes from the run folder through sourcepath
-with open(os.path.join(RUN, ".spiceinit"), "w") as init:
-    init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-               f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+command_deck.prepare(RUN)
 
 # block benches
 simulate("model_tank.sp", ["model_tank.txt"])
@@ -122,7 +106,7 @@ for name, value in figures.items():
 table = os.path.join(RUN, f"vco_table_{CORNER}.txt")
 try:
     write_table(vco, CORNER, table)
-except TableError as error:
+except MeasureError as error:
     fail(error)
 if not os.path.exists(os.path.join(ROOT, BAND_BENCH)):
     fail(f"{BAND_BENCH} is missing, so band_failures cannot be measured on {table}")

@@ -1,42 +1,27 @@
 """Wake-up: tail settling from wake_bias.sp plus envelope settling from envelope.sp."""
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "bench"))
+import command_deck
 from envelope_post import envelope_figures
-from measure import MeasureError, largest_difference, load_wrdata, read_figures, settling_time_pct
+from measure import largest_difference, load_wrdata, settling_time_pct
 
 RELEASE = 2e-6
 SAME_BIAS_MV = 0.2
-ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
 
 
 def simulate(deck):
-    body = open(os.path.join(ROOT, "bench", deck)).read().split("\n", 1)[1]
-    text = "\n".join([deck, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", body])
-    path = os.path.join(RUN, deck)
-    open(path, "w").write(text)
-    log = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
-    open(path.replace(".sp", ".log"), "w").write(log.stdout + log.stderr)
-    if log.returncode != 0 or "rror" in log.stdout + log.stderr:
-        sys.exit(f"wake: {deck} failed, see {path.replace('.sp', '.log')}")
-    return log.stdout
+    return command_deck.simulate("wake", deck, RUN)
 
 
 def printed(out, names):
-    try:
-        return read_figures(out, names)
-    except MeasureError as error:
-        sys.exit(f"wake: {error}")
+    return command_deck.printed("wake", out, names)
 
 
-# ngspice finds the project's includes from the run folder through sourcepath
-with open(os.path.join(RUN, ".spiceinit"), "w") as init:
-    init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-               f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+command_deck.prepare(RUN)
 
 BIAS = ["ref_mv", "casc_mv", "vocm_mv"]
 bias = printed(simulate("wake_bias.sp"), ["itail_final_ma", "window_us", "gate_step_uv", "gate_offset_mv"] + BIAS)

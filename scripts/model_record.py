@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_figures
 from model import Vco, read_parameters, read_tank
-from model.table import read_table
+from measure.vco_table import read_vco_table
 
 CONFIG = "signoff/tamedtank.toml"
 SWEEPS = "sweeps/tamedtank.toml"
@@ -101,7 +101,7 @@ results = {name: figures(name) for name in RUNS}
 print("Model frequency (MHz) at vtune 0.2, 0.9 and 1.6 V")
 for corner in CORNERS:
     source = os.path.join(run_folder(corner), f"vco_table_{corner}.txt")
-    table = read_table(source)
+    table = read_vco_table(source)
     shutil.copyfile(source, f"tests/cases/vco_table_{corner}.txt")
     for code, (tunes, freqs) in table.items():
         picked = [freqs[list(tunes).index(mv)] / 1e3 for mv in (200, 900, 1600)]

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from model.table import TableError, read_table, table_lines, write_table
+from measure.common import MeasureError
+from measure.vco_table import read_vco_table
+from model.table import table_lines, write_table
 
 
 class LinearVco:
@@ -16,7 +18,7 @@ class LinearVco:
 def test_written_table_reads_back(tmp_path):
     path = tmp_path / "vco_table_tt.txt"
     write_table(LinearVco(), "tt", path)
-    table = read_table(path)
+    table = read_vco_table(path)
     tunes, freqs = table[1]
     assert list(tunes[:3]) == [200, 250, 300]
     assert freqs[0] == 2500000
@@ -34,43 +36,43 @@ def write(tmp_path, lines):
 def test_rising_frequency_fails(tmp_path):
     lines = table_lines(LinearVco(), "tt")
     lines[5] = "0 350 2700000"
-    with pytest.raises(TableError, match="fall"):
-        read_table(write(tmp_path, lines))
+    with pytest.raises(MeasureError, match="fall"):
+        read_vco_table(write(tmp_path, lines))
 
 
 def test_missing_code_fails(tmp_path):
     lines = [line for line in table_lines(LinearVco(), "tt") if not line.startswith("3 ")]
-    with pytest.raises(TableError, match="code 3"):
-        read_table(write(tmp_path, lines))
+    with pytest.raises(MeasureError, match="code 3"):
+        read_vco_table(write(tmp_path, lines))
 
 
 def test_missing_point_fails(tmp_path):
     lines = table_lines(LinearVco(), "tt")
     del lines[10]
-    with pytest.raises(TableError):
-        read_table(write(tmp_path, lines))
+    with pytest.raises(MeasureError):
+        read_vco_table(write(tmp_path, lines))
 
 
 @pytest.mark.parametrize("line", ["0  200 2600000", "0 200 2600000.5", "0 200", "0 200 2.6e6", "a 200 2600000"])
 def test_garbled_line_fails(tmp_path, line):
     lines = table_lines(LinearVco(), "tt")
     lines[2] = line
-    with pytest.raises(TableError):
-        read_table(write(tmp_path, lines))
+    with pytest.raises(MeasureError):
+        read_vco_table(write(tmp_path, lines))
 
 
 def test_no_generator_line_fails(tmp_path):
-    with pytest.raises(TableError, match="generator"):
-        read_table(write(tmp_path, table_lines(LinearVco(), "tt")[1:]))
+    with pytest.raises(MeasureError, match="generator"):
+        read_vco_table(write(tmp_path, table_lines(LinearVco(), "tt")[1:]))
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(TableError):
-        read_table(tmp_path / "absent.txt")
+    with pytest.raises(MeasureError):
+        read_vco_table(tmp_path / "absent.txt")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"])
 def test_committed_tables_read(corner):
-    table = read_table(Path(__file__).parent / "cases" / f"vco_table_{corner}.txt")
+    table = read_vco_table(Path(__file__).parent / "cases" / f"vco_table_{corner}.txt")
     # code 00 is the highest band and code 11 the lowest at every vtune
     assert all(table[0][1] > table[3][1])
