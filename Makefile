@@ -20,7 +20,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout extract picture pex pex-rc typ wake tune wakefull pushing pulses crossings logic flow test pytest signoff model datasheet clean
+.PHONY: all setup netlist layout extract picture pex pex-rc tailmod typ wake tune wakefull pushing pulses crossings logic flow test pytest signoff model datasheet clean
 
 all: netlist
 
@@ -114,8 +114,12 @@ pex: setup netlist extract
 	signoff run $(CONFIG)
 
 # one resistance extraction of the core against the capacitance one, outside CI
-pex-rc: setup netlist layout
+pex-rc: setup netlist extract
 	$(PYTHON) scripts/pex_rc_record.py runs/pex-rc.md
+
+# df/dItail on transistors at the model's phase-noise points, against the model, outside CI
+tailmod: setup netlist extract
+	$(PYTHON) scripts/tailmod_record.py runs/tailmod.md
 
 # the model at every corner and at the error budget's points, two simulations at a time
 model: setup netlist extract

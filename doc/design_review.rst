@@ -158,12 +158,12 @@ Once the first circuit met every row at the five corners, its review found the c
      - A capacitance-only extraction cannot see the tank rails' resistance, which at ff_cold, code 11 could take swing and start-up margin under their limits.
      - passes in CI, fails in silicon
      - Rails of stacked met4 and met5, 71.5 um wide, with the MIMs at the inductor's pins. make layout prints each rail's resistance, 0.088 ohm a side at most, and fails above 0.1 ohm. The bank's plate buses now reach their straps through a row of via2 instead of one cut.
-     - The tank_ac step of make pex-rc (ff_cold, code 11): Rp 244 ohm on the schematic, 233 on the capacitance extraction and 178 on the resistance extraction before, 195 after via arrays on the switch and pair fingers, wider varactor gate and plate straps, and met3 vss plates joining the varactors' channels; start-up margin 2.19 after (2.00 before). The swing on the resistance extraction is not recorded yet, because its transient had not ended. Open and listed as tank_resistance (note on tank loss in a resistance extraction).
+     - make pex-rc (runs/pex-rc.md, ff_cold, code 11, vtune 0.9 V): Rp 244 ohm on the schematic, 233 on the capacitance extraction and 195 on the resistance extraction (178 before via arrays on the switch and pair fingers, wider varactor gate and plate straps, and met3 vss plates joining the varactors' channels); divider-input swing 575.5, 568.0 and 469.2 mVpp; start-up margin 2.74, 2.64 and 2.19 (2.00 before). The resistance extraction's transient runs on ngspice's KLU solver, which gave the same figures as the default solver on the capacitance extraction (note on tank loss in a resistance extraction). Met.
    * - T4
      - The extracted core, core_coverage, the model and the flow could push CI past 30 minutes.
      - CI too slow
      - Magic's extraction has one device per finger and simulated ten times slower, so the benches run it with parallel fingers merged (note on simulating the extracted core).
-     - One whole run of each configuration on 8 cores after each step (doc/notes/cpu.md). After the drawn core: 6 min 38 s and 42 CPU-minutes for the main one, 34 s for the core's. After the model and the band search: 22 min 20 s and 90 CPU-minutes for the main one while other runs shared the machine, with the flow (13 minutes on two cores) the longest item.
+     - One whole run of each configuration on 8 cores after each step (doc/notes/cpu.md). After the drawn core: 6 min 38 s and 42 CPU-minutes for the main one, 34 s for the core's. After the model and the band search: 22 min 20 s and 90 CPU-minutes for the main one while other runs shared the machine, with the flow (13 minutes on two cores) the longest item. With the fifth fault added: 10 min 15 s and 46 CPU-minutes for the main one and 26 s for the core's, alone on the machine.
 
 The drawn core changed the plan in these places, each run through the whole sign-off:
 
@@ -200,7 +200,7 @@ The third step built the behavioural model, the band search and the datasheet. C
      - Tables committed for the logic bench go stale when the layout moves the bands.
      - logic passes against an old VCO
      - The model's command bench writes its own corner's table and runs the same testbench on it (row band_failures, every corner). The committed tables name their generator (``make model``).
-     - This happened once: the layout revision that cut the tank's loss moved the bands by about 0.5 %, and the model bench gave 2 failures at ff_cold with the ratios of the earlier tables. The ratios were printed again from the new tables. Row band_failures: 0 at every corner. A planted 1 % band shift was not added as a fault. Met.
+     - This happened once: the layout revision that cut the tank's loss moved the bands by about 0.5 %, and the model bench gave 2 failures at ff_cold with the ratios of the earlier tables. The ratios were printed again from the new tables. Row band_failures: 0 at every corner. The planted fault bank_bit0_grown draws bank bit 0's MIMs 15.8 um a side instead of 13.97 in the sheet and the layout alike; in a trial with signoff sim of the model bench at each corner, codes 01 and 11 fell by 1.1 to 1.4 % and band_failures gave 11 to 66 at ss_cold, ss_hot, ff_hot and ff_cold (0 at tt); as a sign-off fault it failed band_failures at 4 of 5 corners (66 at ss_hot) in ``signoff run --only faults``. A shift of every code by 1 % alike, tried on the committed tables scaled by 0.99 and 1.01, gave no failure: the search measures each code and picks by ratios, and coverage has room for it. Met.
    * - Band overlap and search time
      - Transistor sweeps of the core before its last layout revision gave codes 00 and 01 only 3.8 MHz of overlap at ss_hot, which needed a 32 us window and a 99.5 us search, long against a sub-microsecond wake.
      - slow band search
@@ -210,6 +210,6 @@ The third step built the behavioural model, the band search and the datasheet. C
      - The model's phase-noise estimate must hold the tail's noise that converts to frequency.
      - phase noise underestimated
      - The model adds an AM-to-FM term of the tail noise at 1 MHz, with df/dItail taken from the model itself.
-     - Row phase_noise: -115.9 dBc/Hz worst (ff_cold), stretch met, tail the largest term at every corner. The 1 MHz tail-modulation run on transistors was not done.
+     - Row phase_noise: -115.9 dBc/Hz worst (ff_cold), stretch met, tail the largest term at every corner. make tailmod (runs/tailmod.md) steps the tail gate on transistors at each corner's phase-noise point: df/dItail is 7.6 and 7.8 MHz/mA at tt and ss_hot, where the model gives 2.4 and 1.6, within 0.2 MHz/mA of the model at ss_cold and ff_hot, and -1.4 against the model's -3.8 at ff_cold. The model leaves out whatever else moves the frequency with the tail current besides the varactor's swing-averaged capacitance. With the transistors' slope, the FM term is -128.4 dBc/Hz at most and the totals move by 0.3 dB at most (tt -117.1, ss_hot -117.6); the worst stays -115.9 dBc/Hz at ff_cold, where the model's slope is the larger. Met.
 
 The planted circuit fault band_bits_swapped (the band bits crossed where the top level instantiates vco) moves the model's agreement with the transistors from 0.4 % to 4.2 % at tt and is caught by model_agreement. The model's estimate has no flicker corner, and the tail's thermal density is read at 300 MHz rather than at twice the carrier, as the model's page says.

@@ -6,7 +6,7 @@ from measure.envelope import cycle_envelope, reached, settling_time_db
 from measure.figures import largest_difference, read_figures
 from measure.fom import figure_of_merit
 from measure.noise import grouped, read_noise
-from measure.oscillation import steady_oscillation
+from measure.oscillation import steady_oscillation, whole_cycle_mean
 from measure.freq import crossings, zero_crossing_frequency
 from measure.settle import settling_time_pct
 from measure.waveform import load_wrdata
@@ -29,6 +29,7 @@ __all__ = [
     "settling_time_pct",
     "steady_oscillation",
     "uncovered",
+    "whole_cycle_mean",
     "worst",
     "zero_crossing_frequency",
 ]

@@ -1,7 +1,9 @@
 """Frequency and swing of a steady differential oscillation from a wrdata record."""
+import numpy as np
+
 from measure.common import MeasureError
 from measure.envelope import cycle_envelope
-from measure.freq import zero_crossing_frequency
+from measure.freq import crossings, zero_crossing_frequency
 from measure.waveform import load_wrdata
 
 
@@ -16,3 +18,13 @@ def steady_oscillation(path, window, positive="v(outp)", negative="v(outn)", lea
     if len(swing) < least_cycles:
         raise MeasureError(f"{path}: {len(swing)} whole cycles in the window, need {least_cycles}")
     return zero_crossing_frequency(t, diff, *window), swing.mean()
+
+
+def whole_cycle_mean(path, window, name, positive="v(outp)", negative="v(outn)"):
+    """Mean of vector name over the whole cycles of positive - negative inside window, so that its ripple averages out."""
+    wave = load_wrdata(path, [positive, negative, name], min_rows=1000)
+    t = wave["time"]
+    edges = crossings(t, wave[positive] - wave[negative])
+    start, stop = edges[edges >= window[0]][0], edges[edges <= window[1]][-1]
+    cycles = (t >= start) & (t <= stop)
+    return np.trapezoid(wave[name][cycles], t[cycles]) / (stop - start)

@@ -167,6 +167,12 @@ text += ["## Supply pushing", ""]
 text += [line for line in read("runs/pushing.md").splitlines() if line.startswith("|")]
 text += ["", "From `make pushing`, recorded in `runs/pushing.md`.", ""]
 
+text += ["## Tank loss with wire resistance", "",
+         "CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of "
+         "the core at ff_cold, band code 11, vtune 0.9 V, where the tank's Rp is least, against the other two netlists:", ""]
+text += [line for line in read("runs/pex-rc.md").splitlines() if line.startswith("|")]
+text += ["", "From `make pex-rc`, recorded in `runs/pex-rc.md`.", ""]
+
 budget = [line for line in section(model, "Frequency error budget").splitlines() if not line.startswith("![")]
 noise = [line for line in section(model, "Phase-noise budget").splitlines() if not line.startswith("![")]
 text += ["## Error budget", "", "### Frequency", ""] + budget + ["", "### Phase noise (model estimate)", ""] + noise

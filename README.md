@@ -70,9 +70,9 @@ The project adds rows of its own from the design review, in the same run:
 | Wake-up in 10 mismatch samples | at most 2 us | 0.97 us | ss_cold |
 | Band-search failures on the model's fresh table of each corner | 0 | 0 | every corner |
 
-Wake-up splits into 0.32 to 0.90 us of tail settling and 6 to 9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 22 to 357 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. That includes one finding outside CI: a resistance extraction of the core (`make pex-rc`) loses more of the tank's Rp than the capacitance extraction shows, 195 against 233 ohm at ff_cold, code 11, with a start-up margin of 2.19 there. The divider swing on that extraction is not recorded yet, because its transient runs for over an hour.
+Wake-up splits into 0.32 to 0.90 us of tail settling and 6 to 9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 22 to 357 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core, run outside CI (`make pex-rc`, `runs/pex-rc.md`), gives at ff_cold, code 11, an Rp of 195 ohm against 233 ohm on the capacitance extraction, a divider-input swing of 469 mVpp against 568 mVpp, and a start-up margin of 2.19 against 2.64, so both still meet their limits (400 mVpp and 2).
 
-Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`), supply pushing at band 01 (`make pushing`, `runs/pushing.md`) and the model's table and error budget (`make model`, `runs/model.md`). `make pex-rc` writes `runs/pex-rc.md`, which this revision does not hold yet.
+Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`), supply pushing at band 01 (`make pushing`, `runs/pushing.md`), the model's table and error budget (`make model`, `runs/model.md`), the resistance extraction of the core against its capacitance extraction (`make pex-rc`, `runs/pex-rc.md`, about 15 minutes of one core), and the tail current's pull on frequency on transistors at the model's phase-noise points (`make tailmod`, `runs/tailmod.md`).
 
 ## Ports
 
@@ -122,6 +122,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | `make picture` | redraws `doc/vco_core_layout.png` |
 | `make pex` | draws and extracts the core, runs `signoff/vco_core.toml` (DRC, LVS, extraction, core coverage), then the main configuration on the extraction |
 | `make pex-rc` | one resistance extraction of the core at ff_cold, code 11, against the capacitance extraction, recorded in `runs/` |
+| `make tailmod` | df/dItail on transistors at each corner's phase-noise point against the model's, recorded in `runs/` |
 | `make crossings` | the shortest bench of each block at the three crossings of the specification's ranges, recorded in `runs/` |
 | `make test` | what CI runs |
 | `make model` | the model at every corner and at the error budget's points; prints its table, writes the VCO tables in `tests/cases/` and `runs/model.md` |

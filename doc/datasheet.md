@@ -2,7 +2,7 @@
 
 tamedtank is a 2.4 GHz LC VCO with its own bias, in SKY130 on 1.8 V devices, for the synthesizer of a duty-cycled radio. It wakes from power-down to steady amplitude in under a microsecond at every corner, because a switch bypasses the tail filter's resistor for a timed window after each wake. An NMOS cross-coupled pair on a cascode tail mirror drives an external 2 nH differential inductor. Inversion-mode varactors tune it over about 6 % in each of four bands, picked by two band bits, and AC-coupled source followers drive the divider's NMOS input pair.
 
-Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 18:17 UTC) and `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-23 17:56 UTC). The files that each run records as its inputs match those of the tree at e99485c, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
+Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 21:26 UTC) and `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-23 21:27 UTC). The files that each run records as its inputs match those of the tree at 51ba4bf-dirty, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
 
 ## Pins
 
@@ -90,6 +90,18 @@ Bench osc at band 01, vtune 0.9 V, in the sign-off run.
 
 From `make pushing`, recorded in `runs/pushing.md`.
 
+## Tank loss with wire resistance
+
+CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core at ff_cold, band code 11, vtune 0.9 V, where the tank's Rp is least, against the other two netlists:
+
+| Core netlist | Tank resonance | Rp at resonance | Divider-input swing | Running at | Start-up margin |
+|---|---|---|---|---|---|
+| schematic | 2.2234 GHz | 243.8 ohm | 575.5 mVpp | 2.2264 GHz | 2.74 |
+| capacitance extraction | 2.1325 GHz | 233.3 ohm | 568.0 mVpp | 2.1372 GHz | 2.64 |
+| resistance extraction | 2.1340 GHz | 195.2 ohm | 469.2 mVpp | 2.1225 GHz | 2.19 |
+
+From `make pex-rc`, recorded in `runs/pex-rc.md`.
+
 ## Error budget
 
 ### Frequency
@@ -136,4 +148,3 @@ The longest search from start to done over every channel and corner table of the
 Every row above is met. The sign-off run also holds the project's own rows from the design review. Everything open stands in `signoff/pending` with its reason:
 
 - stress_junction: 2.48 V at ff_hot, 2.20 V at tt (extracted core); the pair's and followers' drains and gates sit at vdd plus the tank swing while their bodies are at vss, so drain-to-body and gate-to-body exceed 1.95 V with the centre tap on vdd; Vgs, Vgd and Vds hold (rows stress_kit and stress_kit_ff); see doc/notes/device-stress.md
-- tank_resistance: make pex-rc (outside CI) at ff_cold, code 11: the tank_ac step gives Rp 244 ohm on the schematic, 233 ohm on the capacitance extraction and 195 ohm on the resistance extraction, start-up margin 2.74, 2.64 and 2.19, after the layout's vss plates, wider straps and via arrays; the divider swing on the resistance extraction is not yet recorded in runs/pex-rc.md; what is left sits mostly in the varactor fingers' poly and the switch fingers' contacts; see doc/notes/tank-resistance.md

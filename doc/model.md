@@ -102,12 +102,14 @@ Phase noise at 1 MHz from 2.44 GHz, in dBc/Hz, on the worst code that reaches th
 | ff_hot | 11, 0.25 V | -179 | -126.0 | -124.3 | -120.7 | -124.2 | -117.3 |
 | ff_cold | 01, 0.39 V | -244 | -124.0 | -123.1 | -118.6 | -123.1 | -115.6 |
 
-The worst point is always the code that reaches 2.44 GHz lowest on its vtune range, where the varactor is steep. There the varactor term comes within a few dB of the others, while on the flat part of the curve (band 01 at 0.9 V at tt) it is -134 dBc/Hz. The tail's thermal noise mixed down from twice the carrier is the largest term at every corner (noise factor 5.6 to 5.9 in all), and its AM-to-FM part is small (K_tail of 1.5 to 4 MHz/mA). The limit of -108 dBc/Hz is met with 7.6 dB to spare at the worst corner, and the -114 stretch with 1.6 dB. `runs/model_pn.png` shows the terms against offset at tt.
+The worst point is always the code that reaches 2.44 GHz lowest on its vtune range, where the varactor is steep. There the varactor term comes within a few dB of the others, while on the flat part of the curve (band 01 at 0.9 V at tt) it is -134 dBc/Hz. The tail's thermal noise mixed down from twice the carrier is the largest term at every corner (noise factor 5.6 to 5.9 in all), and its AM-to-FM part is small (K_tail of 1.5 to 4 MHz/mA in the model). The model's K_tail comes from the varactor's capacitance averaged over the swing alone. `make tailmod` (`runs/tailmod.md`) reads it on transistors at the same points by stepping the tail gate: 7.6 and 7.8 MHz/mA at tt and ss_hot, three to five times the model's, close to the model at ss_cold and ff_hot, and smaller at ff_cold. With the transistors' slope the FM term is at most -128.4 dBc/Hz, and the totals move by 0.3 dB at most, none at the worst corner (ff_cold). The limit of -108 dBc/Hz is met with 7.6 dB to spare at the worst corner, and the -114 stretch with 1.6 dB. `runs/model_pn.png` shows the terms against offset at tt.
 
 ## VCO table
 
 `model/table.py` writes the table that the band search reads: frequency in kHz for each code and vtune from 200 to 1600 mV in 50 mV steps. The model bench writes a fresh one into its run folder at each corner and runs `scripts/band_bench.py` on it, printing the failures as `band_failures` (a project row, at most 0 at every corner). `make model` copies the five corners' tables to `tests/cases/vco_table_CORNER.txt`, with the generator named in their first line. The reader fails on a missing, garbled or rising table.
 
-## Planted fault
+## Planted faults
 
 `tests/faults/band_bits_swapped.patch` swaps b1 and b0 where `tamedtank` instantiates `vco`, so code 01 runs the band of code 10. The model's own benches sit on the `vco` level and do not see it, while the transistor run does. With the patch, at tt, the bench printed freq_error_pct = 4.22 against the row's 1 %.
+
+`tests/faults/bank_bit0_grown.patch` draws bank bit 0's MIMs 15.8 um a side instead of 13.97 um, in the sheet and the layout alike so that LVS still matches, and leaves the committed tables and the search's ratios as they were. Run through `signoff sim signoff/tamedtank.toml model --corner CORNER --samples 0` on a patched copy, codes 01 and 11 fell by 1.1 to 1.4 % against the committed tables, and band_failures gave 45 at ff_cold, 25 at ff_hot, 11 at ss_cold, 66 at ss_hot and 0 at tt. A shift of every code by 1 % alike does not fail, since the search measures each code and picks by ratios: the committed tables scaled by 0.99 and by 1.01 gave no failure on `scripts/band_bench.py`. As a sign-off fault (`signoff run signoff/tamedtank.toml --only faults`, which builds the patched copy with `make netlist extract`), it gave band_failures of 0 to 66 over the corners, 4 of 5 corners outside the row, and was caught.

@@ -64,3 +64,7 @@ One whole `time signoff run signoff/tamedtank.toml` of this revision took 22 min
 | the other five benches | 8 s or less | 21 | 1.3 min |
 
 The four faults took 181 s of wall time together. The flow is the longest single item, so the whole run cannot end sooner than the flow does; alone on the machine the flow took about 9 minutes (`python3 scripts/band_flow.py`, two cores). The last clean-clone CI run before this step passed in 452 s.
+
+## After the resistance extraction and the fifth fault
+
+With the planted fault bank_bit0_grown added, one whole `time signoff run signoff/tamedtank.toml` took 10 min 15 s of wall time and 46 CPU-minutes (user time) on 8 cores with nothing else running, and `time signoff run signoff/vco_core.toml` took 26 s and 1.5 CPU-minutes. The five faults took 190 s together; the new one rebuilds the core's layout and extraction in its copy and runs the model bench at each corner. The spec check took 424 s, while the flow ran beside it.

@@ -33,4 +33,8 @@ All in `layout/vco_core.tcl`, with the sheet unchanged:
 
 The tank_ac step of `make pex-rc` (`signoff sim sweeps/pex_rc.toml tank_ac --corner ff_cold --at bit1=1 --at bit0=1`) then gave an Rp of 195 ohm on the resistance extraction (178 before) and a start-up margin of 2.19 (2.00 before). The core's capacitance rose by about 1 %, mostly from the vss plates under the tank rail, so code 11 now resonates at 2.134 GHz instead of 2.145 GHz. The loss map of the new extraction gives 0.89 mS of extra loss: 0.37 mS in the varactor gates, 0.34 mS in the plates, 0.11 mS in the tank nets and 0.04 mS in vss. Most of what is left sits in the devices' own terminals, the poly of each varactor finger (200 to 700 ohm a finger in Magic's extraction) and the contacts of each switch finger (30 to 100 ohm a finger). Shorter fingers would cut both, which changes the sheet and the floorplan.
 
-This stays open until `make pex-rc` records the divider-input swing on the resistance extraction of this layout. The schematic and capacitance steps of that run gave 575.5 and 568.0 mVpp at code 11, vtune 0.9 V. Its osc step on the resistance extraction had run for over an hour of one core without finishing when these figures were written.
+## The swing on the resistance extraction
+
+The osc step on the resistance extraction (about 24,000 wire resistors) ran for over an hour of one core, twice, without ending. The cause was the solver: ngspice's default, Sparse 1.3, had reached 0.58 ns after 3 minutes of a core on a copy of the osc deck cut to `tran 2p 1n`, while KLU ran that whole copy in 26 s. `sweeps/pex_rc.toml` now sets `options = "klu"` for that configuration alone. On the capacitance extraction, the osc and tank_ac decks of `make pex-rc`, run once with `.option klu` and once with `.option sparse`, gave the same figures to every printed digit (568.0 mVpp, 2.13719 GHz, Rp 233.271 ohm, margin 2.64432), so the two solvers are taken as interchangeable here.
+
+`make pex-rc` then ran whole, its osc step on the resistance extraction in 12 minutes of one core, and recorded in `runs/pex-rc.md` at ff_cold, code 11, vtune 0.9 V: Rp 243.8, 233.3 and 195.2 ohm, divider-input swing 575.5, 568.0 and 469.2 mVpp, start-up margin 2.74, 2.64 and 2.19 on the schematic, the capacitance extraction and the resistance extraction. The swing keeps 69 mV over its 400 mVpp limit and the margin 0.19 over 2, so T1 is closed on this layout. The swing on the resistance extraction is 17 % under the capacitance extraction's, about as much as Rp falls (16 %), so a swing that CI reads on the capacitance extraction stands about 17 % over what the resistance extraction gives at the same point. The record holds one point, code 11 at vtune 0.9 V. The sign-off's swing row, the least over codes and vtune on the capacitance extraction, gave 552 mVpp at ff_cold; taken 17 % lower, as an estimate and not a run, it would be about 458 mVpp on the resistance extraction, still over 400.
