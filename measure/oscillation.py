@@ -25,6 +25,9 @@ def whole_cycle_mean(path, window, name, positive="v(outp)", negative="v(outn)")
     wave = load_wrdata(path, [positive, negative, name], min_rows=1000)
     t = wave["time"]
     edges = crossings(t, wave[positive] - wave[negative])
-    start, stop = edges[edges >= window[0]][0], edges[edges <= window[1]][-1]
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    if len(inside) < 2:
+        raise MeasureError(f"{path}: no whole cycle inside {window[0]:g} to {window[1]:g} s")
+    start, stop = inside[0], inside[-1]
     cycles = (t >= start) & (t <= stop)
     return np.trapezoid(wave[name][cycles], t[cycles]) / (stop - start)

@@ -1,8 +1,11 @@
 """Readers for the figures and the tank sweep that the model's block benches leave in a run folder."""
-import math
 from pathlib import Path
 
 import numpy as np
+
+from measure.common import MeasureError
+from measure.figures import LINE as FIGURE_LINE
+from measure.figures import read_figures
 
 SCALARS = [
     "vdd_v",
@@ -28,29 +31,21 @@ class ParameterError(ValueError):
 def read_parameters(path, names=SCALARS):
     """The named figures of a "name = number" file; each must appear once, as a finite number."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise ParameterError(f"{path}: cannot read: {error.strerror}") from error
-    values = {}
-    for number, line in enumerate(lines, 1):
+    given = []
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
-        name, equals, word = (part.strip() for part in line.partition("="))
-        if not equals or not name.isidentifier():
+        match = FIGURE_LINE.match(line)
+        if not match:
             raise ParameterError(f"{path}:{number}: not a 'name = number' line: {line!r}")
-        try:
-            value = float(word)
-        except ValueError:
-            raise ParameterError(f"{path}:{number}: {name} is not a number: {word!r}") from None
-        if not math.isfinite(value):
-            raise ParameterError(f"{path}:{number}: {name} is not finite: {word!r}")
-        if name in values:
-            raise ParameterError(f"{path}:{number}: {name} given twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ParameterError(f"{path}: missing {', '.join(missing)}")
-    return values
+        given.append(match.group(1))
+    try:
+        return read_figures(text, sorted(set(given) | set(names)))
+    except MeasureError as error:
+        raise ParameterError(f"{path}: {error}") from None
 
 
 def read_tank(path):

@@ -33,24 +33,24 @@ with open(out + ".md", "w") as table:
         for tune, freq, slope, swing in zip(tunes, freqs, kvco[code], swings):
             table.write(f"| {code} | {tune:.1f} | {freq:.4f} | {slope:.0f} | {swing:.0f} |\n")
 
-figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
-for code in CODES:
-    axis.plot(tunes, curves[code][0], marker="o", markersize=3, label=f"code {code}")
-axis.axhspan(2.380, 2.504, color="0.9", label="2.380 to 2.504 GHz")
-axis.set_xlabel("vtune (V)")
-axis.set_ylabel("frequency (GHz)")
-axis.set_title("Tuning at tt, extracted core")
-axis.legend(fontsize=7)
-figure.tight_layout()
-figure.savefig(out + ".png")
 
-figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
-for code in CODES:
-    axis.plot(tunes, kvco[code], marker="o", markersize=3, label=f"code {code}")
-axis.set_xlabel("vtune (V)")
-axis.set_ylabel("Kvco (MHz/V)")
-axis.set_title("Kvco at tt, extracted core")
-axis.legend(fontsize=7)
-figure.tight_layout()
-figure.savefig(out + "-kvco.png")
+
+def plot(values, ylabel, title, path, band=None):
+    """One curve per band code against vtune, with the specification's range shaded where given."""
+    figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for code in CODES:
+        axis.plot(tunes, values[code], marker="o", markersize=3, label=f"code {code}")
+    if band:
+        axis.axhspan(*band, color="0.9", label=f"{band[0]:.3f} to {band[1]:.3f} GHz")
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+plot({code: curves[code][0] for code in CODES}, "frequency (GHz)", "Tuning at tt, extracted core", out + ".png",
+     band=(2.380, 2.504))
+plot(kvco, "Kvco (MHz/V)", "Kvco at tt, extracted core", out + "-kvco.png")
 print(f"wrote {out}.md, {out}.png and {out}-kvco.png")
