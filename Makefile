@@ -20,7 +20,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout extract picture pex pex-rc tailmod typ wake tune wakefull pushing pulses crossings logic flow test pytest signoff model datasheet clean
+.PHONY: all setup netlist layout extract picture pex pex-rc tailmod typ wake tune wakefull pushing pulses crossings ratios logic flow test pytest signoff model datasheet clean
 
 all: netlist
 
@@ -90,6 +90,11 @@ pulses: setup netlist extract
 
 crossings: setup netlist extract
 	$(PYTHON) scripts/crossings_record.py
+
+# the band search's reach ratios from the tune bench's transistor points at the five corners
+ratios: setup netlist extract
+	$(PYTHON) scripts/tune_points.py
+	$(PYTHON) scripts/reach_ratios.py
 
 # band search: Icarus testbench on every committed VCO table, then the reset test
 logic: setup

@@ -1,4 +1,4 @@
-tune: frequency and swing at both ends of vtune on each band code
+tune: frequency and swing of each band code at four vtune points
 .param pdlevel=0 release=1 bit1=0 bit0=0 tune=0.2
 .include bench/fixture.spice
 
@@ -12,7 +12,7 @@ set wr_vecnames
 save v(outp) v(outn)
 foreach bit1 0 1
   foreach bit0 0 1
-    foreach tune 0.2 1.6
+    foreach tune 0.2 0.5 0.9 1.6
       alterparam bit1 = $bit1
       alterparam bit0 = $bit0
       alterparam tune = $tune

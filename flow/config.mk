@@ -7,6 +7,7 @@ export DESIGN_NICKNAME = band_search
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/band_search.sv
+export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -2,9 +2,11 @@
 
 # Device sizes, as in xschem/vco_core.sch
 set mim_coupling 38
-set mim_fixed 16.5
+set mim_fixed 16.56
 set mim_bit0 13.97
+set mim_bit0_l 11.14
 set mim_bit1 19.79
+set mim_bit1_l 15.79
 set pair_finger 5
 set pair_l 0.15
 set pair_group 10
@@ -12,7 +14,7 @@ set tail_finger 5
 set tail_l 1
 set tail_units 100
 set cascode_nf 40
-set varactor_finger 5
+set varactor_finger 6
 set varactor_l 0.5
 set varactor_nf 60
 set switch0_w 45
@@ -293,13 +295,15 @@ proc draw_tail {} {
 }
 
 
-# Mirrored MIMs of side w: the left one (top plate on tankp) has its box's east edge at x2
-# and its bottom-plate contact turned west, the right one is its image. Returns the left box.
-proc mim_twin {left right x2 y1 w} {
+# Mirrored MIMs of width w and length l: the left one (top plate on tankp) has its box's east
+# edge at x2 and its bottom-plate contact turned west, the right one is its image. Returns the
+# left box.
+proc mim_twin {left right x2 y1 w {l ""}} {
+    if {$l eq ""} { set l $w }
     set bw [expr {$w + 1.86}]
-    set bh [expr {$w + 0.4}]
+    set bh [expr {$l + 0.4}]
     set cy [expr {$y1 + $bh / 2}]
-    set params [list w $w l $w wmax 40 lmax 40]
+    set params [list w $w l $l wmax 40 lmax 40]
     place sky130_fd_pr__cap_mim_m3_1 $right [expr {-$x2 + $bw / 2}] $cy $params
     return [place sky130_fd_pr__cap_mim_m3_1 $left [expr {$x2 - $bw / 2}] $cy $params 1]
 }
@@ -307,17 +311,17 @@ proc mim_twin {left right x2 y1 w} {
 # Capacitors: fixed MIMs on the axis with plates swapped (C4 over C5), bank bits and coupling
 # MIMs mirrored beside them. Tank met4 joins the top plates, and met5 covers each side.
 proc draw_caps {} {
-    global mim_coupling mim_fixed mim_bit0 mim_bit1
+    global mim_coupling mim_fixed mim_bit0 mim_bit0_l mim_bit1 mim_bit1_l
     load vco_core_caps
     set h [expr {$mim_fixed + 0.4}]
     # the top plate contact covers the west 45 % of C4 and the east 45 % of C5
     set params [list w $mim_fixed l $mim_fixed ccov +45]
     place sky130_fd_pr__cap_mim_m3_1 XC5 -0.73 [expr {$h / 2}] $params 1
     # the bank bits stack beside the fixed MIMs with 1.6 um between them (capm.11)
-    set top [expr {max(2 * $h + 1.5, $mim_bit0 + $mim_bit1 + 2.4)}]
+    set top [expr {max(2 * $h + 1.5, $mim_bit0_l + $mim_bit1_l + 2.4)}]
     place sky130_fd_pr__cap_mim_m3_1 XC4 0.73 [expr {$top - $h / 2}] $params
-    set c6 [mim_twin XC6a XC6b -12.5 0 $mim_bit0]
-    set c8 [mim_twin XC8a XC8b -12.5 [expr {$top - $mim_bit1 - 0.4}] $mim_bit1]
+    set c6 [mim_twin XC6a XC6b -12.5 0 $mim_bit0 $mim_bit0_l]
+    set c8 [mim_twin XC8a XC8b -12.5 [expr {$top - $mim_bit1_l - 0.4}] $mim_bit1 $mim_bit1_l]
     set c1 [mim_twin XC1 XC2 -38.5 [expr {$top - $mim_coupling - 0.4}] $mim_coupling]
     lassign $c1 c1x1 c1y1 c1x2
     lassign $c8 c8x1 c8y1 c8x2
@@ -371,7 +375,7 @@ proc draw_varactor {} {
     }
     rect m3 [expr {$x1 + 1.6}] -3.3 [expr {$x2 - 0.2}] [expr {$y2 - 0.76}]
     set ::varactor_plate [list [expr {$x1 + 1.6}] [expr {$x2 - 0.2}]]
-    ring [expr {-$edge - 0.5}] -4 [expr {$edge + 0.5}] 4
+    ring [expr {-$edge - 0.5}] -4.5 [expr {$edge + 0.5}] 4.5
     # gate strap (varp), 2.85 um tall and fed through a via stack every micron
     for {set x [expr {$x1 + 1.5}]} {$x < $x2 - 1} {set x [expr {$x + 1}]} { up3 $x [expr {$y2 - 0.12}] }
     rect m3 [expr {$x1 + 1}] [expr {$y2 - 0.35}] [expr {$x2 - 1}] [expr {$y2 + 2.5}]
@@ -516,7 +520,7 @@ proc draw_core {} {
     load vco_core
     set yt 10
     set yp [expr {$yt + 19.12}]
-    set yv [expr {$yt + 16.18}]
+    set yv [expr {$yt + 16.68}]
     set yb [expr {$yp + 6.44}]
     set yc [expr {$yb + 21.5}]
     set top [expr {$yc + [dict get $::caps top] + 4.5}]
@@ -535,20 +539,22 @@ proc draw_core {} {
     both via4 [expr {0.2 - $trunk}] [expr {$yp - 5.8}] -1.2 [expr {$yc - 3.4}]
 
     # plate straps from the bank up to the bottom plates, varp down to the varactors
-    foreach x {18.5 33.2} { both m3 [expr {-$x - 1.8}] [expr {$yb + 20.0}] [expr {-$x + 1.8}] [expr {$yc + 19.5 * ($x > 30) + 0.6}] }
-    both m3 -46.0 [expr {$yv + 2.6}] -44.0 [expr {$yc + 1.0}]
+    set reach1 [expr {[lindex [dict get $::caps C8a] 1] + 4.1}]
+    foreach {x reach} [list 18.5 0.6 33.2 $reach1] { both m3 [expr {-$x - 1.8}] [expr {$yb + 20.0}] [expr {-$x + 1.8}] [expr {$yc + $reach}] }
+    both m3 -46.0 [expr {$yv + 3.1}] -44.0 [expr {$yc + 1.0}]
 
     # the varactors' vss plates joined under the pair in met3, so that their channel current
     # does not cross the thin met1 between the guard rings
     set far [expr {$xv - [lindex $::varactor_plate 0]}]
     rect m3 -$far [expr {$yt + 9.3}] $far [expr {$yp - 6.03}]
+    both m3 -$far [expr {$yp - 6.5}] [expr {[lindex $::varactor_plate 1] - $xv}] [expr {$yv - 3.0}]
 
     # vss: the tail ring down to a rail along the bottom, the inverter tap down to the varactor ring
     rect m1 -84 0.5 84 2.5
     rect m1 -15.555 [expr {$yt + 11.38}] 15.555 [expr {$yp - 6.44}]
-    both m1 -67.345 [expr {$yt + 11.38}] -16.555 [expr {$yv - 3.5}]
+    both m1 -67.345 [expr {$yt + 11.38}] -16.555 [expr {$yv - 4.0}]
     foreach x {-60 -40 30 50} { rect m1 [expr {$x - 0.5}] 2.5 [expr {$x + 0.5}] [expr {$yt - 4.0}] }
-    rect m1 -59.8 [expr {$yv + 3.5}] -59.3 [expr {$yb - 0.5}]
+    rect m1 -59.8 [expr {$yv + 4.0}] -59.3 [expr {$yb - 0.5}]
     # vdd rail
     rect m2 -84 2.9 84 3.7
 
@@ -621,7 +627,7 @@ proc cuts {kind w h} {
 proc vias {kind n} { return [expr {$::per_cut($kind) / double($n)}] }
 
 proc report_rails {} {
-    global rail sheet pin_width mim_coupling mim_fixed mim_bit0 mim_bit1
+    global rail sheet pin_width mim_coupling mim_fixed mim_bit0 mim_bit0_l mim_bit1 mim_bit1_l
     set r5 $sheet(m5)
     set r45 [expr {$sheet(m4) * $sheet(m5) / ($sheet(m4) + $sheet(m5))}]
     set top [dict get $rail top]
@@ -644,8 +650,8 @@ proc report_rails {} {
     set bottom_plate [expr {$sheet(m3) / 3.0}]
     set strip [cuts via3 0.32 [expr {$h - 0.28}]]
     set full_c1 [cuts mimcc [expr {$mim_coupling - 0.4}] [expr {$mim_coupling - 0.4}]]
-    set full_c8 [cuts mimcc [expr {$mim_bit1 - 0.4}] [expr {$mim_bit1 - 0.4}]]
-    set full_c6 [cuts mimcc [expr {$mim_bit0 - 0.4}] [expr {$mim_bit0 - 0.4}]]
+    set full_c8 [cuts mimcc [expr {$mim_bit1 - 0.4}] [expr {$mim_bit1_l - 0.4}]]
+    set full_c6 [cuts mimcc [expr {$mim_bit0 - 0.4}] [expr {$mim_bit0_l - 0.4}]]
     set part [cuts mimcc [expr {0.45 * ($mim_fixed - 0.4)}] [expr {$mim_fixed - 0.4}]]
     set across [expr {(($c1x1 + $c1x2) / -2.0 - 1.0 - $w) / $band}]
     set bridge [cuts via4 [expr {-13.1 - $c6x1 - 2.0}] [expr {$c8y1 - $c6y2 - 0.4}]]

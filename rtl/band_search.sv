@@ -3,9 +3,10 @@
 // WINDOW clk cycles, one band code a window, and scores each code by how far the target lies inside that
 // code's reach (its count scaled by the reach ratios below). It walks from code 01 towards the better
 // neighbour while the score improves, so a search takes two or three windows, and a window with no fdiv
-// edge ends on a time-out with err. Codes 00 and 01 overlap by 12 MHz at ss_hot, so the choice between
-// them must land within 0.26 % either side of its mid-point. An 8 us window (about 1160 counts) keeps one
-// count to 0.086 %, the target's rounding to 0.011 % and 20 mV of hold error to 0.069 % at most.
+// edge ends on a time-out with err. With the ratios of reach_ratios.svh every channel keeps 14 MHz
+// (0.59 %) or more to the end of its code's reach at the five corners; an 8 us window (about 1160 counts)
+// spends 0.086 % of it on one count, 0.011 % on the target's rounding and up to 0.07 % on 20 mV of
+// hold error.
 
 module band_search #(
     parameter int DELAY = 40,
@@ -35,26 +36,25 @@ module band_search #(
 
     localparam logic [1:0] FIRST_CODE = 2'b01;
 
-    // Reach ratios f(1.6 V) / f(0.9 V) and f(0.2 V) / f(0.9 V) of each code, from the model's VCO
-    // tables of the five corners (tests/cases), printed by scripts/reach_ratios.py. Each is the least
-    // favourable over the corners where that edge bounds a channel. The high ratio of codes 01, 10 and 11
-    // is then moved so the choice between neighbours falls mid-way between the channels that only one of
-    // them reaches, because the least favourable values put it outside that interval for codes 00 and 01.
+    // Reach ratios f(1.6 V) / f(0.9 V) and f(0.2 V) / f(0.9 V) of each code, generated from the
+    // transistor frequencies of the five corners; the tune bench reads the same file.
+    `include "reach_ratios.svh"
+
     function automatic logic [15:0] ratio_low(input logic [1:0] code);
         case (code)
-            2'd0: ratio_low = 16'd16347;
-            2'd1: ratio_low = 16'd16326;
-            2'd2: ratio_low = 16'd16341;
-            default: ratio_low = 16'd16359;
+            2'd0: ratio_low = RATIO_LOW_0;
+            2'd1: ratio_low = RATIO_LOW_1;
+            2'd2: ratio_low = RATIO_LOW_2;
+            default: ratio_low = RATIO_LOW_3;
         endcase
     endfunction
 
     function automatic logic [15:0] ratio_high(input logic [1:0] code);
         case (code)
-            2'd0: ratio_high = 16'd17246;
-            2'd1: ratio_high = 16'd17184;
-            2'd2: ratio_high = 16'd17211;
-            default: ratio_high = 16'd17081;
+            2'd0: ratio_high = RATIO_HIGH_0;
+            2'd1: ratio_high = RATIO_HIGH_1;
+            2'd2: ratio_high = RATIO_HIGH_2;
+            default: ratio_high = RATIO_HIGH_3;
         endcase
     endfunction
 

@@ -23,7 +23,7 @@ class BenchError(RuntimeError):
 
 
 def compile_bench(sources, output):
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(output), *map(str, sources)],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(output), *map(str, sources)],
                             capture_output=True, text=True)
     if result.returncode != 0 or not output.is_file():
         raise BenchError(f"iverilog failed on {' '.join(map(str, sources))}:\n{result.stderr}")

@@ -1,70 +1,66 @@
 #!/usr/bin/env python3
-"""Print the band search's reach ratios (Q2.14) from the VCO tables of every corner."""
+"""Write the band search's reach ratios (rtl/reach_ratios.svh) from the transistor tune points of every corner."""
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.vco_table import CODES, frequency_khz, read_vco_table  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.common import MeasureError  # noqa: E402
+from measure.reach import CODES, RATIO_FRACTION, pick_margin, read_tune_points  # noqa: E402
 
-CHANNELS_KHZ = np.arange(2380000, 2504001, 2000)
-HOLD_MV = 900
-FRACTION = 14
+POINTS = "tests/cases/tune_points.txt"
+OUTPUT = "rtl/reach_ratios.svh"
+CHANNELS_KHZ = np.arange(2380000, 2504001, 1000)
+SCALE = 2 ** RATIO_FRACTION
+# search span of each high ratio around its least favourable value, in ratio steps
+SPAN = (-320, 480)
+STEP = 2
 
 
-def in_range(freq_khz):
-    return CHANNELS_KHZ[0] <= freq_khz <= CHANNELS_KHZ[-1]
+def worst_margin(points, low, high):
+    return min(pick_margin(corner, low / SCALE, high / SCALE, CHANNELS_KHZ)[0] for corner in points.values())
 
 
-def main(paths):
-    tables = {Path(path).stem.removeprefix("vco_table_"): read_vco_table(path) for path in paths}
+def choose(points):
+    # Bottom of each reach at its least favourable corner, top of code 00 likewise
+    low = np.array([np.ceil(SCALE * max(p[code][1] / p[code][0] for p in points.values())) for code in CODES])
+    high = np.array([np.floor(SCALE * min(p[code][2] / p[code][0] for p in points.values())) for code in CODES])
 
-    # Least favourable ratio over the corners where that edge bounds a channel
-    low, high = [], []
-    for code in CODES:
-        edges = {"low": [], "high": []}
-        for table in tables.values():
-            held = frequency_khz(table, code, HOLD_MV)
-            for side, vtune_mv in (("low", 1600), ("high", 200)):
-                edge = frequency_khz(table, code, vtune_mv)
-                edges[side].append((edge / held, in_range(edge)))
-        pick = {side: [ratio for ratio, bounding in pairs if bounding] or [ratio for ratio, _ in pairs]
-                for side, pairs in edges.items()}
-        low.append(max(pick["low"]))
-        high.append(min(pick["high"]))
+    # The top of codes 01 to 11 sets where the choice between neighbours switches, so each is
+    # moved to the middle of the values that give the most margin at every corner
+    for _ in range(2):
+        for code in CODES[1:]:
+            trials = np.arange(high[code] + SPAN[0], high[code] + SPAN[1], STEP)
+            margins = []
+            for value in trials:
+                high[code] = value
+                margins.append(worst_margin(points, low, high))
+            margins = np.array(margins)
+            best = np.flatnonzero(margins >= margins.max() - 1e-6)
+            high[code] = trials[best[len(best) // 2]]
+    return low.astype(int), high.astype(int)
 
-    # The most-margin choice between neighbours c and c + 1 switches where the target reaches
-    # (N_c low_c + N_c+1 high_c+1) / 2. We move high_c+1 so that this point falls mid-way
-    # between the channels that only one of the two codes reaches, over every corner.
-    for code in CODES[:-1]:
-        lowest, highest = [], []
-        for table in tables.values():
-            held_upper = frequency_khz(table, code, HOLD_MV)
-            held_lower = frequency_khz(table, code + 1, HOLD_MV)
-            upper_low = frequency_khz(table, code, 1600)
-            lower_high = frequency_khz(table, code + 1, 200)
-            lower_low = frequency_khz(table, code + 1, 1600)
-            upper_high = frequency_khz(table, code, 200)
-            only_lower = [f for f in CHANNELS_KHZ if lower_low <= f < upper_low]
-            only_upper = [f for f in CHANNELS_KHZ if lower_high < f <= upper_high]
-            scale = held_upper / held_lower
-            if only_lower:
-                lowest.append(2 * max(only_lower) / held_lower - scale * low[code])
-            if only_upper:
-                highest.append(2 * min(only_upper) / held_lower - scale * low[code])
-        if lowest and highest:
-            high[code + 1] = (max(lowest) + min(highest)) / 2
-            print(f"# codes {code} and {code + 1}: high ratio of {code + 1} may lie in "
-                  f"{max(lowest):.5f} to {min(highest):.5f}")
 
-    for name, ratios in (("low", low), ("high", high)):
-        fixed = [round(ratio * 2 ** FRACTION) for ratio in ratios]
-        print(f"ratio_{name} = " + " ".join(str(value) for value in fixed)
-              + "   (" + " ".join(f"{ratio:.5f}" for ratio in ratios) + ")")
+def main(points_path=POINTS, output=OUTPUT):
+    try:
+        points = read_tune_points(ROOT / points_path)
+        low, high = choose(points)
+    except MeasureError as error:
+        sys.exit(f"reach_ratios: {error}")
+    lines = [f"// Band search reach ratios in Q2.{RATIO_FRACTION}, generated by scripts/reach_ratios.py "
+             f"from {points_path} (make ratios); do not edit"]
+    for name, values in (("LOW", low), ("HIGH", high)):
+        lines += [f"localparam logic [15:0] RATIO_{name}_{code} = 16'd{value};" for code, value in zip(CODES, values)]
+    (ROOT / output).write_text("\n".join(lines) + "\n")
+
+    for name, values in (("low", low), ("high", high)):
+        print(f"ratio_{name} = " + " ".join(f"{value / SCALE:.5f}" for value in values))
+    for corner, corner_points in points.items():
+        margin, channel, code = pick_margin(corner_points, low / SCALE, high / SCALE, CHANNELS_KHZ)
+        print(f"{corner}: pick margin {margin / 1e3:.1f} MHz at {channel / 1e6:.3f} GHz, code {code:02b}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        sys.exit("usage: reach_ratios.py TABLE [TABLE ...]")
-    main(sys.argv[1:])
+    main(*sys.argv[1:])

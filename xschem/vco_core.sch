@@ -67,29 +67,29 @@ C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=R2 W=2 L=2 model=res_high_po
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l32 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l33 sig_type=std_logic lab=varn}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M7 L=0.5 W=300 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M7 L=0.5 W=360 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l36 sig_type=std_logic lab=varp}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {channel on vss: no bias noise, knee near vtune 0.5 V} 1560 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=M8 L=0.5 W=300 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {channel on vss, knee near vtune 0.5 V; W 360 widens every band} 1560 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=M8 L=0.5 W=360 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l40 sig_type=std_logic lab=varn}
 C {devices/lab_pin.sym} 2020 290 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 260 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C4 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C4 model=cap_mim_m3_1 W=16.56 L=16.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 490 0 0 {name=l45 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} 400 550 0 0 {name=l46 sig_type=std_logic lab=tankn}
-T {fixed, plates swapped for symmetry} 360 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=C5 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+T {fixed, plates swapped; centres the bands} 360 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=C5 model=cap_mim_m3_1 W=16.56 L=16.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 490 0 0 {name=l47 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 800 550 0 0 {name=l48 sig_type=std_logic lab=tankp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=C6a model=cap_mim_m3_1 W=13.97 L=13.97 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=C6a model=cap_mim_m3_1 W=13.97 L=11.14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 490 0 0 {name=l49 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} 1200 550 0 0 {name=l50 sig_type=std_logic lab=plate0p}
-T {bank bit 0} 1160 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 520 0 0 {name=C6b model=cap_mim_m3_1 W=13.97 L=13.97 MF=1 spiceprefix=X}
+T {bank bit 0: a step under the band, so neighbours overlap} 1160 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 520 0 0 {name=C6b model=cap_mim_m3_1 W=13.97 L=11.14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 490 0 0 {name=l51 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 1600 550 0 0 {name=l52 sig_type=std_logic lab=plate0n}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M9a L=0.15 W=45 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -119,11 +119,11 @@ C {devices/lab_pin.sym} 1180 780 0 0 {name=l68 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1220 810 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 780 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {on plates at vss} 1160 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 780 0 0 {name=C8a model=cap_mim_m3_1 W=19.79 L=19.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 780 0 0 {name=C8a model=cap_mim_m3_1 W=19.79 L=15.79 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l71 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} 1600 810 0 0 {name=l72 sig_type=std_logic lab=plate1p}
-T {bank bit 1} 1560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 780 0 0 {name=C8b model=cap_mim_m3_1 W=19.79 L=19.79 MF=1 spiceprefix=X}
+T {bank bit 1, two units of bit 0} 1560 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 780 0 0 {name=C8b model=cap_mim_m3_1 W=19.79 L=15.79 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 750 0 0 {name=l73 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 2000 810 0 0 {name=l74 sig_type=std_logic lab=plate1n}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M10a L=0.15 W=90 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

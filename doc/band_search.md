@@ -4,7 +4,7 @@ The band search picks tamedtank's band code at wake-up. While it runs, `hold` is
 
 A code is not chosen by the nearest count. Each count is scaled by that code's reach ratios, its frequency at vtune 1.6 V and at 0.2 V over its frequency at 0.9 V, which gives the lowest and highest count that the code can reach once the loop closes. The score of a code is the distance from the target to the nearer of the two, and the code with the highest score wins. Scores rise and then fall along the codes, because the bands are monotonic, so we start at code 01 and walk towards the neighbour on the side where the target is nearer the edge, for as long as the score improves. A search therefore takes two windows, or three when it walks from 01 to 11.
 
-The RTL is `rtl/band_search.sv`. The reach ratios are Q2.14 constants in it, printed by `scripts/reach_ratios.py` from the VCO tables in `tests/cases/`.
+The RTL is `rtl/band_search.sv`. The reach ratios are Q2.14 constants in `rtl/reach_ratios.svh`, which `make ratios` generates from the transistor frequencies of the five corners. The RTL includes that file, and the tune bench reads the same file to judge the pick (row pick_margin), so the logic and its check cannot disagree.
 
 ## Ports
 
@@ -40,18 +40,28 @@ The delay covers the slowest wake of the VCO (0.95 us at ss_cold in the sign-off
 
 ## Margin arithmetic
 
-Neighbouring bands overlap, and at each corner the switching point between two codes must fall between the channels that only one of them reaches. The tightest case is codes 00 and 01. On the model's tables they overlap by 12.2 MHz at ss_hot (code 00 reaches down to 2.4235 GHz and code 01 up to 2.4357 GHz). Over the five corners the switching point must lie within 1.04610 to 1.05151 times code 01's count at 0.9 V, which is 0.26 % either side of its middle.
+Neighbouring bands overlap by 31 to 74 MHz over the corners (tune bench, extracted core), and at each corner the point where the choice switches between two codes must leave every channel inside the reach of the code it gets. The reach is what the code covers with vtune from 0.2 to 1.6 V once the loop closes. Row pick_margin measures this directly on transistors: the tune bench measures every code at vtune 0.2, 0.5, 0.9 and 1.6 V, its post script picks a code for every channel from 2.380 to 2.504 GHz in 1 MHz steps with the RTL's own walk and ratios, and prints the least distance from a channel to the nearer end of its code's reach. It must be 12 MHz or more at every corner.
+
+The ratios cannot be exact at every corner, because the top of each band moves with temperature. At vtune 0.2 V the varactor's gate swings into its C-V knee, which moves with temperature, so f(0.2 V) / f(0.9 V) runs from about 1.040 at ff_hot to 1.064 at ff_cold (tune bench, this revision). `scripts/reach_ratios.py` therefore takes each low ratio at its least favourable corner and then moves the high ratios of codes 01, 10 and 11, which set the switching points, to the middle of the values that give the most margin at all five corners at once. `make ratios` runs the tune bench at the five corners, writes their points to `tests/cases/tune_points.txt`, and generates the include from them. It prints:
+
+| Corner | Pick margin | Worst channel | Code |
+|---|---|---|---|
+| tt | 26.6 MHz | 2.435 GHz | 10 |
+| ss_hot | 14.2 MHz | 2.416 GHz | 01 |
+| ss_cold | 17.5 MHz | 2.380 GHz | 11 |
+| ff_hot | 18.6 MHz | 2.448 GHz | 10 |
+| ff_cold | 14.5 MHz | 2.415 GHz | 00 |
+
+The counted search spends part of that margin:
 
 | Error | Size | Why |
 |---|---|---|
-| One count | 0.086 % | 1161 counts for code 01 at ss_hot (2.322 GHz / 16 over 8 us) |
+| One count | 0.086 % | 1161 counts for code 01 at ss_hot (2.32 GHz / 16 over 8 us) |
 | Rounding of the target | 0.011 % | 2 fraction bits, so at most 1/8 count |
-| 20 mV of vtune hold error | 0.039 to 0.069 % | the slope of each table near 0.9 V, worst at ss_cold |
-| Sum | 0.166 % | against 0.26 % |
+| 20 mV of vtune hold error | up to 0.07 % | the slope near 0.9 V |
+| Sum | 0.17 %, 4 MHz | against 14.2 MHz (0.59 %) |
 
-A 4 us window (about 580 counts) makes one count 0.17 %, and the sum of 0.25 % would leave almost nothing of the interval. Earlier tables, taken from transistor sweeps of the core before its last layout revision, gave only 3.8 MHz of overlap at ss_hot and needed a 32 us window (note on the band-search margin).
-
-The reach ratios of different corners differ by up to 0.8 %, which is more than the interval. The least favourable ratio over all five corners would move the switching point out of it, so each ratio is the least favourable over the corners at which that edge of that code bounds a channel between 2.380 and 2.504 GHz. The high ratio of codes 01, 10 and 11 is then moved so that each switching point lies at the middle of its allowed interval over all corners. `scripts/reach_ratios.py` prints the intervals and the constants from the tables that `make model` writes, and they must be printed again whenever those tables change. The model's own bench runs this testbench on its fresh table at every corner (row band_failures), so a stale constant fails the sign-off.
+The ratios used to come from the model's tables. The model places the top of each band up to 1 % away from the transistors (tt, code 00: 1.0600 against 1.0492), which alone would use most of the margin, so the ratios are now taken from transistor points. The model's tables still drive the testbench, and the model's own bench runs it on its fresh table at every corner (row band_failures), so a band plan that moves away from the committed ratios fails the sign-off in two rows.
 
 ## Testbench
 
