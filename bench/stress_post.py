@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from measure import cycle_envelope, load_wrdata
-from measure.stress import junction_peaks, peak_across
+from measure.stress import OXIDE_AND_JUNCTION, junction_peaks, largest_stress, peak_across, stress_group
 
 CODES = ["00", "01", "10", "11"]
 TUNES = ["0.2", "1.6"]
@@ -82,20 +82,6 @@ def peak(wave, kind, a, b):
     return peak_across(voltage(wave, a), vb)
 
 
-def group(kind):
-    """The kit's SPICE validity ranges bound Vgs, Vds and Vbs only; MIM has its own."""
-    if kind == "mim":
-        return "mim"
-    if kind in ("gate-body", "drain-body"):
-        return "body"
-    return "kit"
-
-
-def largest(results, groups):
-    """The result with the largest voltage among the given groups."""
-    return max(result for result in results if group(result[3]) in groups)
-
-
 run = os.environ.get("SIGNOFF_DIR", ".")
 pairs = terminals()
 nodes = set()
@@ -122,26 +108,27 @@ for code in CODES:
 
         peaks = [peak(wave, kind, a, b) for _, kind, a, b in pairs]
         supply = float(np.max(wave["vdd"]))
-        above.append(max(value for (_, kind, _, _), value in zip(pairs, peaks) if group(kind) == "kit") - supply)
+        above.append(max(value for (_, kind, _, _), value in zip(pairs, peaks) if stress_group(kind) == "kit") - supply)
         label = f"{code}_{tune.replace('.', 'p')}"
         print(f"tank_{label}_vpp = {late.mean():.3f}")
         print(f"amplitude_drift_{label}_pct = {100 * drift:.2f}")
-        print(f"stress_{label}_v = {max(peaks):.3f}")
+        print(f"stress_{label}_v = {max(value for (_, kind, _, _), value in zip(pairs, peaks) if stress_group(kind) in OXIDE_AND_JUNCTION):.3f}")
         for index, ((device, kind, _, _), value) in enumerate(zip(pairs, peaks)):
-            results.append((value, index, device, kind, code, tune))
+            results.append((value, kind, index, device, code, tune))
 
 
-for name, groups in (("kit", ["kit"]), ("body", ["body"]), ("mim", ["mim"]), ("max", ["kit", "body", "mim"])):
-    value, index, device, kind, code, tune = largest(results, groups)
+# stress_max_v is the largest oxide or junction voltage; the MIMs are judged alone
+for name, groups in (("kit", ["kit"]), ("body", ["body"]), ("mim", ["mim"]), ("max", OXIDE_AND_JUNCTION)):
+    value, kind, index, device, code, tune = largest_stress(results, groups)
     print(f"stress_{name}_v = {value:.3f}")
     print(f"stress_{name}_device_index = {index}")
     print(f"Largest {name}: {device}, {kind}, code {code}, vtune {tune} V")
 print(f"stress_kit_above_vdd_v = {max(above):.3f}")
 
-# every device and terminal pair over the limit, worst point each
+# every MOS terminal pair over the limit, worst point each
 over = {}
-for value, _, device, kind, code, tune in results:
-    if value > LIMIT and value > over.get((device, kind), (0,))[0]:
+for value, kind, _, device, code, tune in results:
+    if stress_group(kind) in OXIDE_AND_JUNCTION and value > LIMIT and value > over.get((device, kind), (0,))[0]:
         over[(device, kind)] = (value, code, tune)
 for (device, kind), (value, code, tune) in sorted(over.items(), key=lambda item: -item[1][0]):
-    print(f"Over {LIMIT} V: {device}, {kind} ({group(kind)}), {value:.3f} V at code {code}, vtune {tune} V")
+    print(f"Over {LIMIT} V: {device}, {kind} ({stress_group(kind)}), {value:.3f} V at code {code}, vtune {tune} V")

@@ -25,3 +25,33 @@ def junction_peaks(first, second, body):
         raise MeasureError("junction_peaks needs three records of one length")
     junctions = np.abs([first - body, second - body])
     return float(np.max(junctions.min(axis=0))), float(np.max(junctions.max(axis=0)))
+
+
+# The kit's SPICE validity ranges bound Vgs, Vgd, Vds and Vbs; the body terms and MIMs lie outside them.
+GROUPS = {
+    "gate-source": "kit",
+    "gate-drain": "kit",
+    "drain-source": "kit",
+    "source-body": "kit",
+    "gate-body": "body",
+    "drain-body": "body",
+    "mim": "mim",
+}
+
+# oxide and junction terms of the MOS devices, without the MIMs, which have their own limit
+OXIDE_AND_JUNCTION = ("kit", "body")
+
+
+def stress_group(kind):
+    """Group of a terminal pair's kind: kit, body or mim."""
+    if kind not in GROUPS:
+        raise MeasureError(f"unknown stress term {kind!r}")
+    return GROUPS[kind]
+
+
+def largest_stress(results, groups):
+    """The result of largest voltage among the groups; each result is (volts, kind, ...)."""
+    chosen = [result for result in results if stress_group(result[1]) in groups]
+    if not chosen:
+        raise MeasureError(f"no stress result in groups {', '.join(groups)}")
+    return max(chosen, key=lambda result: result[0])
