@@ -2,11 +2,14 @@ envelope: oscillation growing from tank noise with the bias settled
 .param pdlevel=0 release=1 bit1=0 bit0=1 tune=0.9 kick=0
 .include bench/fixture.spice
 
-* The latch also has an unstable solution with pdl part-way up, which an operating point can land on,
-* so it is held cleared; pd stays low here
+* The latch also has an unstable solution with pdl part-way up, which an operating point can land on.
+* The switch holds it cleared for the operating points of op and noise, and opens for the transient,
+* whose own operating point holds q at vss through .ic instead, so that nothing ideal touches the
+* latch while the oscillation grows.
 sclear xdut.xvco.xfilter.q 0 clear 0 opclear
-vclear clear 0 1
+vclear clear 0 dc 1 pwl(0 0)
 .model opclear sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.ic v(xdut.xvco.xfilter.q)=0
 
 * Seeded noise kick across the tank, held for 20 ps a sample
 ikick xdut.tankp xdut.tankn dc 0 ac 1 trrandom(2 20p 0 {kick} 0)
@@ -36,8 +39,16 @@ echo "kick_na = $&kick_na"
 alterparam kick = $&sigma
 reset
 
-save v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
+save v(outp) v(outn) v(xdut.tankp) v(xdut.tankn) v(xdut.xvco.pdl)
 tran 2p 70n 0 2p
+
+* a latch upset shows as pdl rising after the release
+meas tran pdl_start find v(xdut.xvco.pdl) at=0
+meas tran pdl_peak max v(xdut.xvco.pdl)
+let pdl_start_mv = 1e3 * pdl_start
+let pdl_peak_mv = 1e3 * pdl_peak
+echo "pdl_start_mv = $&pdl_start_mv"
+echo "pdl_peak_mv = $&pdl_peak_mv"
 linearize v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
 wrdata envelope.txt v(outp) v(outn) v(xdut.tankp) v(xdut.tankn)
 .endc

@@ -32,7 +32,8 @@ bias_settle = settling_time_pct(wave["time"], 1e3 * wave["itail"], bias["itail_f
 
 # One sample must draw the same mismatch in both decks, so their awake bias must agree.
 # Each of these moves by millivolts between draws.
-envelope_bias = printed(simulate("envelope.sp"), BIAS)
+envelope = printed(simulate("envelope.sp"), BIAS + ["pdl_peak_mv"])
+envelope_bias = {name: envelope[name] for name in BIAS}
 name, gap = largest_difference(bias, envelope_bias, BIAS)
 if gap > SAME_BIAS_MV:
     sys.exit(f"wake: the decks disagree on the awake {name}, {bias[name]} and {envelope_bias[name]}")
@@ -40,9 +41,10 @@ figures = envelope_figures(RUN)
 if not figures["reached"]:
     sys.exit("wake: the envelope never settled")
 
-envelope = figures["envelope_ns"] / 1e3
+envelope_us = figures["envelope_ns"] / 1e3
 for name in ["window_us", "gate_step_uv", "gate_offset_mv"]:
     print(f"{name} = {bias[name]:.4g}")
+print(f"pdl_peak_mv = {envelope['pdl_peak_mv']:.4g}")
 print(f"bias_settle_us = {1e6 * bias_settle:.4f}")
-print(f"envelope_us = {envelope:.4f}")
-print(f"wake_us = {1e6 * bias_settle + envelope:.4f}")
+print(f"envelope_us = {envelope_us:.4f}")
+print(f"wake_us = {1e6 * bias_settle + envelope_us:.4f}")
