@@ -20,7 +20,7 @@ corner_ff_85 := ff_hot
 corner_ff_-40 := ff_cold
 WAKE_CORNER := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all setup netlist layout extract picture pex pex-rc tailmod typ wake tune wakefull pushing pulses crossings logic flow test pytest signoff model datasheet clean
+.PHONY: all setup netlist layout extract picture pex pex-rc tailmod typ wake tune wakefull pushing pulses dip crossings logic flow test pytest signoff model datasheet clean
 
 all: netlist
 
@@ -84,6 +84,11 @@ wakefull: setup netlist extract
 pushing: setup netlist extract
 	signoff sim $(SWEEPS) pushing --corner tt | grep -E '^pushing '
 	$(PYTHON) scripts/pushing_record.py build/signoff/tamedtank.sim.pushing/spec/pushing/tt runs/pushing.md
+
+# the whole circuit through a supply dip below the range, outside CI
+dip: setup netlist extract
+	signoff sim $(SWEEPS) dip --corner tt > build/dip.log || { cat build/dip.log; exit 1; }
+	$(PYTHON) scripts/dip_record.py build/signoff/tamedtank.sim.dip/spec/dip/tt runs/dip.md
 
 pulses: setup netlist extract
 	$(PYTHON) scripts/pulses_record.py runs/pulses.md
