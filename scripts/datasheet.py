@@ -183,6 +183,17 @@ text += ["## Band search", "",
          f"{max(search.values()):.2f} us (bench band_search in the sign-off run). Its logic is described in "
          "`doc/band_search.md`.", ""]
 
+dip = read("runs/dip.md")
+text += ["## Operating notes", "",
+         "A supply dip below the range does not open the wake window again on its return. The ramp detector that "
+         "holds the window open while the supply rises is coupled to vdd through a MIM capacitor, so a fall of the "
+         "supply pulls its node below vss, and the return only lifts it back to about vss. The tail then comes back "
+         "through its filters instead of through the bypass, and the small error left on it decays with the "
+         "filter's time constant of about 28 us. A dip from 1.8 V to 1.2 V for "
+         "1 us at tt, band 01, vtune 0.9 V, with the VCO running:", ""]
+text += [line for line in section(dip, "Settling after the dip").splitlines() if line.startswith("|")]
+text += ["", "From `make dip`, recorded in `runs/dip.md`.", ""]
+
 missed = [spec["name"] for spec in limits + core_limits
           if not (rows.get(spec["about"]) or core_rows.get(spec["about"]))["status"].startswith("met")]
 summary = f"Rows above not met: {', '.join(missed)}." if missed else "Every row above is met."
