@@ -90,6 +90,15 @@ foreach bit1 0 1
       echo "tank_resonance_{$point}_ghz = $&resonance_ghz"
       echo "running_negative_{$point}_ms = $&negative_ms"
       echo "startup_margin_{$point} = $&margin"
+
+      * by code alone at vtune 0.9 V, the point that make pex-rc reads
+      if $tune_mv = 900
+        echo "tank_cap_{$bit1}{$bit0}_pf = $&cap_pf"
+        echo "tank_rp_{$bit1}{$bit0}_ohm = $&rp"
+        echo "tank_resonance_{$bit1}{$bit0}_ghz = $&resonance_ghz"
+        echo "running_negative_{$bit1}{$bit0}_ms = $&negative_ms"
+        echo "startup_margin_{$bit1}{$bit0} = $&margin"
+      end
       if margin < $least
         set least = "$&margin"
         set least_point = "$point"
