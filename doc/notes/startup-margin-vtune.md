@@ -15,4 +15,4 @@ The tank_ac bench now reads every band code at vtune 0.2, 0.9 and 1.6 V, prints 
 | ff_cold | 2.634 | 2.644 | 2.639 | code 11, 0.2 V |
 
 The least point is code 11 at vtune 0.2 V at every corner, and the row's figure is 2.181 at ss_hot, against 2.193 at vtune 0.9 V alone (limit 2).
-Code 11 is always the least, and within a code the margin moves by at most 6 % over vtune (ss_cold, code 00), least at vtune 0.2 V.
+Code 11 is always the least, and within a code the margin moves by at most 6 % over vtune (ss_cold, code 00).
