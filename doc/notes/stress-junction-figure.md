@@ -7,7 +7,7 @@ The per-point figures (`stress_CODE_VTUNE_v`) and the list of terms over 1.95 V 
 The grouping lives in `measure.stress`, with tests that put a MIM above every MOS term.
 
 The figures did not move, because the pair's body terms set the figure at every corner run.
-`signoff sim signoff/tamedtank.toml stress --corner tt,ff_hot,ff_cold` on revision 651fbde:
+`signoff sim signoff/tamedtank.toml stress --corner tt,ff_hot,ff_cold` on revision 7d2c6cf:
 
 | Corner | stress_max_v | Set by | stress_mim_v |
 |---|---|---|---|
