@@ -8,7 +8,7 @@ Held for the whole run, it also kept q at vss while the oscillation grew in ever
 
 The switch now takes its dc value of 1 for the operating points of op and noise, and its transient value of 0 from time zero.
 ngspice evaluates a source at time zero for the transient's own operating point, so the switch is already open there.
-For that operating point alone `.ic v(xdut.xvco.xfilter.q)=0` holds q at vss, and ngspice releases it when the transient starts (checked on a one-resistor deck).
+For that operating point alone `.ic v(xdut.xvco.xfilter.q)=0` holds q at vss, and ngspice releases it when the transient starts (checked on a small RC deck).
 No ideal element then touches the latch during the transient.
 The deck prints pdl at the start of the transient and its peak, and the wake bench prints the peak as pdl_peak_mv.
 
