@@ -6,7 +6,7 @@ The architecture (section Budgets, device stress) first allowed 1.95 V across an
 - `stress_body_v`: gate to body and drain to body, which the kit does not bound on their own.
 - `stress_mim_v`: across each MIM, stated for 0 to 5.0 V in the same documentation (MiM capacitor).
 
-`stress_max_v` is the largest of all three, and `stress_kit_above_vdd_v` is the largest kit-terms voltage less the supply.
+`stress_max_v` is the largest oxide or junction voltage, kit terms and body terms, with the MIMs left to their own row, and `stress_kit_above_vdd_v` is the largest kit-terms voltage less the supply.
 
 Results (`signoff sim signoff/tamedtank.toml stress --corner C`, schematic, one run a corner, about 55 s each):
 

@@ -12,7 +12,7 @@ ngspice then fell back to a transient operating point and left pdl at vdd.
 ## Fix
 
 The decks that take a final value from an operating point (wake_bias, envelope, wake_pulse, bias_start) hold q at vss through a 1 kohm switch that is closed for the operating point and open for the transient.
-In envelope, where pd never rises, it stays closed.
+In envelope, where pd never rises, the switch is now also open for the transient, and `.ic` holds q for its operating point alone (note on the latch clear in the envelope deck).
 The decks also print no final value when the operating point has pdl above 0.1 V, so such a run fails rather than passes on a wrong reference.
 `signoff sim signoff/tamedtank.toml wake --corner ff_cold,ff_hot --samples 10 -j 2` then passed all 20 samples with no stepping failure, 0.31 to 0.54 us.
 
