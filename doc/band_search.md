@@ -36,7 +36,7 @@ If the flag never rises within a window, no fdiv edge came, and the search ends 
 | Crossing back, scaling by the ratios (one bit a cycle) and scoring | about 22 | 0.7 us |
 | Settling after a band change | 4 | 0.125 us |
 
-The delay covers the slowest wake of the VCO (0.95 us at ss_cold in the sign-off run). A whole search takes 18.8 us with two windows and 27.5 us with three (`make logic`, every table). The plan's 2 us window does not fit, for the reason in the next section.
+The delay covers the slowest wake of the VCO (0.95 us at ss_cold in the sign-off run). A whole search takes 18.8 us with two windows and 27.5 us with three (`make logic`, every table). The window is still 8 us, although the margin in the next section would now leave room for a shorter one.
 
 ## Margin arithmetic
 
@@ -89,4 +89,4 @@ The figures come from the sign-off run named in the datasheet (benches band_sear
 | Longest search | 27.5 us | `make logic` |
 | Unknown outputs after reset, RTL | 0 | `make logic` |
 
-The flow's slack and routing figures are in the datasheet. The planted fault `tests/faults/threshold_off_by_one.patch` types each high ratio from the row of the code above. On a patched copy of this revision, `python3 scripts/band_bench.py tests/cases/vco_table_*.txt` gives 6 failures, so logic_bench fails.
+The flow's slack and routing figures are in the datasheet. The planted fault `tests/faults/ratio_case_copied.patch` leaves the line of code 10 in `ratio_high` reading the low ratio, as if the case table had been copied from `ratio_low`. On a patched copy of this revision, `python3 scripts/band_bench.py tests/cases/vco_table_*.txt` gives 281 failures, so logic_bench fails. The fault it replaces, each high ratio typed from the code above, gives no failure once the bands overlap as they do now, because the ratios of neighbouring codes differ by less than the margin.
