@@ -31,11 +31,15 @@ save i(vdd) i(viref) i(vtank) i(vfol) i(vdly) v(ref) v(casc) v(vbf) v(vbank) v(v
 save @m.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Every bias device that carries current in saturation; the start-up devices
-* (xm5 to xm7) and the power-down switches (xm8 to xm13, xm24) are left out
-set pfets = ( xm1 xm2 xm14 xm15 xm17 xm19 xm21 xm22 xm23 )
-set nfets = ( xm3 xm4 xm16 xm18 )
+* (xm5 to xm7) and the power-down switches (xm8 to xm13, xm24, xm27) are left out
+set pfets = ( xm1 xm2 xm14 xm15 xm19 xm29 xm31 xm32 )
+set plain_pfets = ( xm17 xm22 xm26 )
+set nfets = ( xm3 xm4 xm16 xm18 xm23 xm25 xm28 xm30 xm33 )
 foreach dev $pfets
   save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
+foreach dev $plain_pfets
+  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
 end
 foreach dev $nfets
   save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
@@ -61,6 +65,14 @@ let hmin = 10
 set worst = none
 foreach dev $pfets
   let h = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hend = h[length(h) - 1]
+  if hend < hmin
+    let hmin = hend
+    set worst = $dev
+  end
+end
+foreach dev $plain_pfets
+  let h = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   let hend = h[length(h) - 1]
   if hend < hmin
     let hmin = hend

@@ -122,12 +122,12 @@ C {devices/lab_pin.sym} 380 250 0 0 {name=l67 sig_type=std_logic lab=vbf}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {followers mirror 25 to 1} 330 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 30 0 0 {name=M17 L=2 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 30 0 0 {name=M17 L=1 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l70 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 30 0 0 {name=l71 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 680 30 0 0 {name=l71 sig_type=std_logic lab=vpwide}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l72 sig_type=std_logic lab=casc_raw}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {20 uA, 4 units: slews the casc filter} 630 75 0 0 0.2 0.2 {}
+T {20 uA as M22: slews the casc filter} 630 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 220 0 1 {name=l74 sig_type=std_logic lab=casc_raw}
 C {devices/lab_pin.sym} 680 250 0 0 {name=l75 sig_type=std_logic lab=casc_raw}
@@ -145,29 +145,23 @@ C {devices/lab_pin.sym} 980 30 0 0 {name=l82 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l83 sig_type=std_logic lab=idly}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {2 uA, 10 um2 of gate} 930 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 30 0 0 {name=M21 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l94 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l95 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1620 60 0 1 {name=l96 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l97 sig_type=std_logic lab=vdd}
-T {2 uA, as M19} 1530 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1620 250 0 0 {name=R4 W=0.35 L=363 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1620 220 0 1 {name=l98 sig_type=std_logic lab=vg}
+C {sky130_fd_pr/res_high_po.sym} 1620 250 0 0 {name=R4 W=1 L=56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 220 0 1 {name=l98 sig_type=std_logic lab=vocs}
 C {devices/lab_pin.sym} 1620 280 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 250 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {vocm less one Vsg, 1.25 V at tt for the divider tail} 1550 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 30 0 0 {name=M22 L=2 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {divider tail's Vds: goes as T, as its Vdsat does} 1550 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 30 0 0 {name=M22 L=1 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1880 30 0 0 {name=l102 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1880 30 0 0 {name=l102 sig_type=std_logic lab=vpwide}
 C {devices/lab_pin.sym} 1920 60 0 1 {name=l103 sig_type=std_logic lab=vocm}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {10 uA, 2 units} 1830 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 250 0 0 {name=M23 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 220 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1880 250 0 0 {name=l106 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1920 280 0 1 {name=l107 sig_type=std_logic lab=vocm}
-C {devices/lab_pin.sym} 1920 250 0 1 {name=l108 sig_type=std_logic lab=vocm}
-T {source follower, own well} 1830 295 0 0 0.2 0.2 {}
+T {20 uA at a quarter of the bus density: low Vdsat} 1830 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 250 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 220 0 1 {name=l105 sig_type=std_logic lab=vocm}
+C {devices/lab_pin.sym} 1880 250 0 0 {name=l106 sig_type=std_logic lab=vocm}
+C {devices/lab_pin.sym} 1920 280 0 1 {name=l107 sig_type=std_logic lab=vocs}
+C {devices/lab_pin.sym} 1920 250 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {replica of the divider input: L 0.15, 23 uA/um} 1830 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 250 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 220 0 1 {name=l109 sig_type=std_logic lab=vocm}
 C {devices/lab_pin.sym} 2220 280 0 1 {name=l110 sig_type=std_logic lab=vss}
@@ -180,11 +174,66 @@ C {devices/lab_pin.sym} 2220 30 0 1 {name=l114 sig_type=std_logic lab=vdd}
 T {L 2 for leakage} 2130 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 30 0 0 {name=R5 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l115 sig_type=std_logic lab=vbt}
-C {devices/lab_pin.sym} 2520 60 0 1 {name=l116 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 2520 60 0 1 {name=l116 sig_type=std_logic lab=bank_n}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {545 kohm each} 2450 75 0 0 0.2 0.2 {}
+T {545 kohm each, 0.7 uA} 2450 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 250 0 0 {name=R6 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2520 220 0 1 {name=l118 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 2520 220 0 1 {name=l118 sig_type=std_logic lab=bank_p}
 C {devices/lab_pin.sym} 2520 280 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 250 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {vdd / 2 at 1.7 uA, off with M24} 2450 295 0 0 0.2 0.2 {}
+T {vdd / 2 between the diodes, off with M24} 2450 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 30 0 0 {name=M28 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l201 sig_type=std_logic lab=bank_n}
+C {devices/lab_pin.sym} 2780 30 0 0 {name=l202 sig_type=std_logic lab=bank_n}
+C {devices/lab_pin.sym} 2820 60 0 1 {name=l203 sig_type=std_logic lab=bank_mid}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {diode, level for M30} 2730 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 250 0 0 {name=M29 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 220 0 1 {name=l205 sig_type=std_logic lab=bank_mid}
+C {devices/lab_pin.sym} 2780 250 0 0 {name=l206 sig_type=std_logic lab=bank_p}
+C {devices/lab_pin.sym} 2820 280 0 1 {name=l207 sig_type=std_logic lab=bank_p}
+C {devices/lab_pin.sym} 2820 250 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {diode, level for M31} 2730 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 30 0 0 {name=M30 L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 0 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3080 30 0 0 {name=l210 sig_type=std_logic lab=bank_n}
+C {devices/lab_pin.sym} 3120 60 0 1 {name=l211 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {sources the plates' charge at wake, 4 x M28} 3030 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 250 0 0 {name=M31 L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3120 220 0 1 {name=l213 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 3080 250 0 0 {name=l214 sig_type=std_logic lab=bank_p}
+C {devices/lab_pin.sym} 3120 280 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 250 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {sinks, 4 x M29} 3030 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=M26 L=1 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 570 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l222 sig_type=std_logic lab=vpwide}
+C {devices/lab_pin.sym} 1920 630 0 1 {name=l223 sig_type=std_logic lab=vpwide}
+C {devices/lab_pin.sym} 1920 600 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {10 uA at a quarter of the bus density; plain pfet leaks far less} 1830 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 600 0 0 {name=M27 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l226 sig_type=std_logic lab=pdlb}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l227 sig_type=std_logic lab=vpwide}
+C {devices/lab_pin.sym} 2220 600 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {vpwide to vdd while down} 2130 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=M32 L=2 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l302 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l303 sig_type=std_logic lab=wide_ref}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l304 sig_type=std_logic lab=vdd}
+T {10 uA, 2 units with the 5 um fingers of M15} 930 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=M33 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 570 0 1 {name=l305 sig_type=std_logic lab=wide_ref}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l306 sig_type=std_logic lab=wide_ref}
+C {devices/lab_pin.sym} 1320 630 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 600 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {diode, L 2 for an even mirror} 1230 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M25 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l309 sig_type=std_logic lab=vpwide}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l310 sig_type=std_logic lab=wide_ref}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l311 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {10 uA into M26} 1530 645 0 0 0.2 0.2 {}
+T {low-Vdsat sources} 900 520 0 0 0.3 0.3 {}
