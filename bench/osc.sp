@@ -12,7 +12,7 @@ save v(outp) v(outn) i(vdd) v(xdiv.tail) @m.xdiv.xm3.msky130_fd_pr__nfet_01v8[vd
 tran 2p 60n 0 2p
 let vdsat = @m.xdiv.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = v(xdiv.tail) - vdsat
-meas tran divider_headroom_v avg margin from=40n to=60n
+meas tran divider_headroom_v min margin from=40n to=60n
 let headroom = divider_headroom_v * 1000
 echo "divider_headroom_mv = $&headroom"
 set wr_singlescale
