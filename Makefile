@@ -78,8 +78,8 @@ tune: setup netlist extract
 	$(PYTHON) scripts/tune_record.py build/signoff/tamedtank.sim.tune_sweep/spec/tune_sweep/tt runs/tune
 
 wakefull: setup netlist extract
-	signoff sim $(SWEEPS) wakefull --corner tt | grep -E '^wakefull '
-	$(PYTHON) scripts/wakefull_record.py build/signoff/tamedtank.sim.wakefull/spec/wakefull/tt runs/wakefull
+	signoff sim $(SWEEPS) wakefull --corner tt,ss_cold,ff_hot -j 2 | grep -E '^wakefull '
+	$(PYTHON) scripts/wakefull_record.py build/signoff/tamedtank.sim.wakefull/spec/wakefull runs/wakefull tt ss_cold ff_hot
 
 pushing: setup netlist extract
 	signoff sim $(SWEEPS) pushing --corner tt | grep -E '^pushing '
