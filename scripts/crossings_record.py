@@ -11,6 +11,10 @@ CORNERS = {
     "ss_cold_high": "ss, 1.62 V, -40 C, resistors and capacitors high",
     "ff_low_cold_high": "ff, 1.62 V, -40 C, resistors and capacitors high",
     "ff_low_hot_low": "ff, 1.62 V, 85 C, resistors and capacitors low",
+    "sf": "sf (NMOS fast, PMOS slow), 1.8 V, 27 C, resistors and capacitors typical",
+    "fs": "fs (NMOS slow, PMOS fast), 1.8 V, 27 C, resistors and capacitors typical",
+    "ss_hot_low": "ss, 1.62 V, 85 C, resistors and capacitors low",
+    "ff_cold_low": "ff, 1.98 V, -40 C, resistors and capacitors low",
 }
 BENCHES = {
     "bias_op": "bias",
@@ -22,7 +26,7 @@ BENCHES = {
     "wake": "whole wake path",
 }
 
-command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", "4", "--samples", "0", "--out", OUT]
+command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", "2", "--samples", "0", "--out", OUT]
 run = subprocess.run(command, capture_output=True, text=True)
 log = run.stdout + run.stderr
 os.makedirs(OUT, exist_ok=True)
@@ -36,9 +40,12 @@ if "Schematic of vco_core" in log:
 
 # rows that the specification states at named corners only are not bound here
 bound_elsewhere = {}
+lower_limits = {}
 for path in ("signoff/tamedtank.limits.toml", "signoff/tamedtank.toml"):
     with open(path, "rb") as config:
         for spec in tomllib.load(config).get("spec", []):
+            if "min" in spec:
+                lower_limits[spec["name"]] = spec["min"]
             if "corners" in spec:
                 bound_elsewhere[spec["name"]] = ", ".join(spec["corners"])
             elif spec.get("stretch"):
@@ -73,9 +80,21 @@ with open("runs/crossings.md", "w") as record:
         cells = [values[name][corner][0] for corner in CORNERS]
         unit, netlist = values[name][next(iter(CORNERS))][1:]
         record.write(f"| {name} | " + " | ".join(cells) + f" | {unit} | {netlist} | {bound_elsewhere.get(name, 'every corner')} |\n")
-    record.write("\nVerdicts as signoff printed them, against each row's limit at these three crossings. ")
+    record.write("\nVerdicts as signoff printed them, against each row's limit at these crossings. ")
     record.write("A row with corners of its own is printed here too but binds only at those corners.\n\n")
     for line in verdicts:
         record.write(f"- {line}\n")
 print("wrote runs/crossings.md")
 print("\n".join(verdicts))
+
+# the design review's headroom rows hold at every crossing, not only at the five corners
+misses = []
+for name in ("divider_headroom", "bias_headroom"):
+    if name not in values or name not in lower_limits:
+        sys.exit(f"crossings: row {name} has no value or no limit")
+    for corner in CORNERS:
+        value = float(values[name][corner][0])
+        if value < lower_limits[name]:
+            misses.append(f"{name} {value:g} at {corner}")
+if misses:
+    sys.exit("crossings: below the row's limit: " + ", ".join(misses))
