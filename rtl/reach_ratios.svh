@@ -6,4 +6,4 @@ localparam logic [15:0] RATIO_LOW_3 = 16'd16335;
 localparam logic [15:0] RATIO_HIGH_0 = 16'd17153;
 localparam logic [15:0] RATIO_HIGH_1 = 16'd17164;
 localparam logic [15:0] RATIO_HIGH_2 = 16'd17245;
-localparam logic [15:0] RATIO_HIGH_3 = 16'd17050;
+localparam logic [15:0] RATIO_HIGH_3 = 16'd17051;
