@@ -28,30 +28,32 @@ The core ran from its extraction (fingers merged) in every bench; bias, tail fil
 |---|---|---|---|---|---|---|---|---|---|---|
 | bias_headroom | 334.666 | 379.016 | 213.544 | 505.165 | 294.038 | 121.803 | 486.259 | mV | schematic | every corner |
 | bias_start | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |  | schematic | every corner |
-| divider_headroom | 123.938 | 116.925 | 277.613 | 208.799 | 249.747 | 276.874 | 238.417 | mV | schematic | every corner |
-| osc_every_corner | 624.1 | 606.9 | 1247.7 | 923.5 | 973.9 | 1303.9 | 1051.6 | mVpp | schematic | every corner |
-| osc_typical | 2.32309 | 2.32297 | 2.53169 | 2.43126 | 2.42819 | 2.54303 | 2.53942 | GHz | schematic | tt |
-| power_on_settle | 1.01717 | 0.632056 | 0.357548 | 0.405776 | 0.418987 | 0.430971 | 0.320253 | us | schematic | every corner |
-| startup_margin | 2.27257 | 2.44676 | 3.02719 | 2.69235 | 2.79773 | 3.24011 | 3.8978 |  | schematic | every corner |
-| supply_current | 3.0175 | 2.8351 | 5.4077 | 4.0417 | 4.3441 | 5.5914 | 4.2232 | mA | schematic | tt |
-| swing | 508.8 | 498.7 | 998.3 | 750.4 | 779.4 | 1039.1 | 877.2 | mVpp | schematic | every corner |
-| tune_high | 2.59455 | 2.60081 | 2.75799 | 2.68291 | 2.67423 | 2.77177 | 2.81594 | GHz | schematic | every corner |
-| tune_low | 2.12287 | 2.12631 | 2.32591 | 2.22444 | 2.22058 | 2.33361 | 2.33231 | GHz | schematic | every corner |
-| wake | 1.0223 | 0.6624 | 0.3816 | 0.4307 | 0.4521 | 0.4535 | 0.3455 | us | schematic | every corner |
-| wake_stretch | 1.0223 | 0.6624 | 0.3816 | 0.4307 | 0.4521 | 0.4535 | 0.3455 | us | schematic | every corner, stretch (gates nothing) |
+| divider_headroom | 133.386 | 125.816 | 272.367 | 209.484 | 249.452 | 271.162 | 233.46 | mV | schematic | every corner |
+| osc_every_corner | 644.3 | 619.3 | 1292.7 | 951.6 | 1008.4 | 1358.0 | 1076.0 | mVpp | schematic | every corner |
+| osc_typical | 2.31525 | 2.31436 | 2.51805 | 2.42047 | 2.41836 | 2.5298 | 2.52611 | GHz | schematic | tt |
+| pick_margin | 15.9 | 14.4 | 17.4 | 26.4 | 24.2 | 15.1 | 16.3 | MHz | schematic | every corner |
+| power_on_settle | 1.0173 | 0.632113 | 0.357547 | 0.405698 | 0.418979 | 0.43108 | 0.320277 | us | schematic | every corner |
+| startup_margin | 2.39563 | 2.5696 | 3.17365 | 2.82614 | 2.92557 | 3.38667 | 3.92499 |  | schematic | every corner |
+| supply_current | 3.0172 | 2.8347 | 5.4077 | 4.042 | 4.344 | 5.5903 | 4.2233 | mA | schematic | tt |
+| swing | 529.3 | 519.4 | 1058.8 | 790.1 | 835.8 | 1095.4 | 871.8 | mVpp | schematic | every corner |
+| tune_high | 2.56339 | 2.56839 | 2.72782 | 2.65039 | 2.64633 | 2.74241 | 2.78468 | GHz | schematic | every corner |
+| tune_low | 2.15184 | 2.15204 | 2.3549 | 2.25378 | 2.25197 | 2.36373 | 2.36136 | GHz | schematic | every corner |
+| wake | 1.022 | 0.6623 | 0.3815 | 0.4307 | 0.4521 | 0.4535 | 0.3452 | us | schematic | every corner |
+| wake_stretch | 1.022 | 0.6623 | 0.3815 | 0.4307 | 0.4521 | 0.4535 | 0.3452 | us | schematic | every corner, stretch (gates nothing) |
 
 Verdicts as signoff printed them, against each row's limit at these crossings. A row with corners of its own is printed here too but binds only at those corners.
 
-- row tune_low, met on the schematic: 2.33361 GHz (at most 2.38) at ss_hot_low; 7 values from 2.1229 to 2.3336
-- row tune_high, met on the schematic: 2.59455 GHz (at least 2.504) at ss_cold_high; 7 values from 2.5945 to 2.8159
-- row swing, met on the schematic: 498.7 mVpp (at least 400) at ff_low_cold_high; 7 values from 498.7 to 1039.1
-- row osc_typical, missed on the schematic: 2.32297 GHz (at least 2.38, at most 2.504) at ff_low_cold_high; 7 values from 2.323 to 2.543, 5 outside
-- row osc_every_corner, met on the schematic: 606.9 mVpp (at least 400) at ff_low_cold_high; 7 values from 606.9 to 1303.9
-- row wake, met on the schematic: 1.0223 us (at most 2) at ss_cold_high; 7 values from 0.3455 to 1.0223
-- row wake_stretch, missed on the schematic: 1.0223 us (at most 1) at ss_cold_high; 7 values from 0.3455 to 1.0223, 1 outside
+- row tune_low, met on the schematic: 2.36373 GHz (at most 2.38) at ss_hot_low; 7 values from 2.1518 to 2.3637
+- row tune_high, met on the schematic: 2.56339 GHz (at least 2.504) at ss_cold_high; 7 values from 2.5634 to 2.7847
+- row swing, met on the schematic: 519.4 mVpp (at least 400) at ff_low_cold_high; 7 values from 519.4 to 1095.4
+- row osc_typical, missed on the schematic: 2.31436 GHz (at least 2.38, at most 2.504) at ff_low_cold_high; 7 values from 2.3144 to 2.5298, 5 outside
+- row osc_every_corner, met on the schematic: 619.3 mVpp (at least 400) at ff_low_cold_high; 7 values from 619.3 to 1358
+- row wake, met on the schematic: 1.022 us (at most 2) at ss_cold_high; 7 values from 0.3452 to 1.022
+- row wake_stretch, missed on the schematic: 1.022 us (at most 1) at ss_cold_high; 7 values from 0.3452 to 1.022, 1 outside
 - row bias_start, met on the schematic: 1 (at least 1) at ss_cold_high; 7 values from 1 to 1
-- row supply_current, met on the schematic: 5.5914 mA (at most 8) at ss_hot_low; 7 values from 2.8351 to 5.5914
-- row divider_headroom, met on the schematic: 116.925 mV (at least 100) at ff_low_cold_high; 7 values from 116.92 to 277.61
+- row supply_current, met on the schematic: 5.5903 mA (at most 8) at ss_hot_low; 7 values from 2.8347 to 5.5903
+- row pick_margin, met on the schematic: 14.4 MHz (at least 12) at ff_low_cold_high; 7 values from 14.4 to 26.4
+- row divider_headroom, met on the schematic: 125.816 mV (at least 100) at ff_low_cold_high; 7 values from 125.82 to 272.37
 - row bias_headroom, met on the schematic: 121.803 mV (at least 100) at ss_hot_low; 7 values from 121.8 to 505.17
-- row startup_margin, met on the schematic: 2.27257 (at least 2) at ss_cold_high; 7 values from 2.2726 to 3.8978
-- row power_on_settle, met on the schematic: 1.01717 us (at most 2) at ss_cold_high; 7 values from 0.32025 to 1.0172
+- row startup_margin, met on the schematic: 2.39563 (at least 2) at ss_cold_high; 7 values from 2.3956 to 3.925
+- row power_on_settle, met on the schematic: 1.0173 us (at most 2) at ss_cold_high; 7 values from 0.32028 to 1.0173

@@ -6,27 +6,27 @@ Bench filter_wake: bias and tail_filter schematics with the core's reference and
 
 | Corner | pd pulse | Tail within 2 % after the pulse | pdl high | Cd at release |
 |---|---|---|---|---|
-| tt | 0.3 ns | 0.436 us | 13.1 ns | 0.50 mV |
-| tt | 1 ns | 0.435 us | 13.1 ns | 0.50 mV |
-| tt | 2 ns | 0.435 us | 13.0 ns | 0.57 mV |
-| tt | 5 ns | 0.431 us | 13.1 ns | 0.54 mV |
-| tt | 20 ns | 0.462 us | 23.8 ns | 0.73 mV |
-| tt | 100 ns | 0.488 us | 103.8 ns | 0.80 mV |
-| tt | 1000 ns | 0.488 us | 1003.8 ns | 0.62 mV |
-| ss_cold | 0.3 ns | 0.775 us | 17.6 ns | 0.59 mV |
-| ss_cold | 1 ns | 0.774 us | 17.6 ns | 0.59 mV |
-| ss_cold | 2 ns | 0.775 us | 17.7 ns | 0.71 mV |
-| ss_cold | 5 ns | 0.769 us | 17.6 ns | 0.59 mV |
-| ss_cold | 20 ns | 0.800 us | 24.9 ns | 0.60 mV |
-| ss_cold | 100 ns | 0.890 us | 104.9 ns | 0.63 mV |
-| ss_cold | 1000 ns | 0.890 us | 1005.0 ns | 0.60 mV |
-| ff_cold | 0.3 ns | 0.456 us | 8.7 ns | 0.72 mV |
-| ff_cold | 1 ns | 0.455 us | 8.7 ns | 0.72 mV |
-| ff_cold | 2 ns | 0.455 us | 8.8 ns | 0.58 mV |
-| ff_cold | 5 ns | 0.451 us | 8.7 ns | 0.63 mV |
-| ff_cold | 20 ns | 0.500 us | 22.5 ns | 0.75 mV |
-| ff_cold | 100 ns | 0.517 us | 102.5 ns | 0.75 mV |
-| ff_cold | 1000 ns | 0.519 us | 1002.5 ns | 0.69 mV |
+| tt | 0.3 ns | 0.432 us | 13.1 ns | 0.52 mV |
+| tt | 1 ns | 0.431 us | 13.1 ns | 0.52 mV |
+| tt | 2 ns | 0.430 us | 13.0 ns | 0.60 mV |
+| tt | 5 ns | 0.427 us | 13.1 ns | 0.58 mV |
+| tt | 20 ns | 0.439 us | 23.8 ns | 0.73 mV |
+| tt | 100 ns | 0.433 us | 103.8 ns | 0.80 mV |
+| tt | 1000 ns | 0.433 us | 1003.8 ns | 0.62 mV |
+| ss_cold | 0.3 ns | 0.766 us | 17.6 ns | 0.75 mV |
+| ss_cold | 1 ns | 0.765 us | 17.6 ns | 0.75 mV |
+| ss_cold | 2 ns | 0.765 us | 17.7 ns | 0.69 mV |
+| ss_cold | 5 ns | 0.759 us | 17.6 ns | 0.59 mV |
+| ss_cold | 20 ns | 0.778 us | 24.9 ns | 0.59 mV |
+| ss_cold | 100 ns | 0.618 us | 105.0 ns | 0.60 mV |
+| ss_cold | 1000 ns | 0.612 us | 1005.0 ns | 0.60 mV |
+| ff_cold | 0.3 ns | 0.455 us | 8.7 ns | 0.72 mV |
+| ff_cold | 1 ns | 0.454 us | 8.7 ns | 0.72 mV |
+| ff_cold | 2 ns | 0.455 us | 8.8 ns | 0.59 mV |
+| ff_cold | 5 ns | 0.450 us | 8.7 ns | 0.63 mV |
+| ff_cold | 20 ns | 0.467 us | 22.5 ns | 0.74 mV |
+| ff_cold | 100 ns | 0.471 us | 102.5 ns | 0.75 mV |
+| ff_cold | 1000 ns | 0.473 us | 1002.5 ns | 0.68 mV |
 
 ## During a wake
 
@@ -34,43 +34,43 @@ Bench wake_pulse: the vco with its tank shorted to vdd; pd falls, then pulses hi
 
 | Corner | Delay after pd falls | pd pulse | Tail within 2 % after the pulse | Peak tail current | Final tail current | Overshoot |
 |---|---|---|---|---|---|---|
-| tt | 0.1 us | 2 ns | 0.438 us | 3.052 mA | 3.044 mA | 0.26 % |
-| tt | 0.1 us | 50 ns | 0.485 us | 3.052 mA | 3.044 mA | 0.25 % |
-| tt | 0.3 us | 2 ns | 0.433 us | 3.052 mA | 3.044 mA | 0.25 % |
-| tt | 0.3 us | 50 ns | 0.485 us | 3.052 mA | 3.044 mA | 0.25 % |
-| tt | 0.6 us | 2 ns | 0.432 us | 3.052 mA | 3.044 mA | 0.25 % |
-| tt | 0.6 us | 50 ns | 0.483 us | 3.052 mA | 3.044 mA | 0.25 % |
-| tt | 1 us | 2 ns | 0.432 us | 3.052 mA | 3.044 mA | 0.26 % |
-| tt | 1 us | 50 ns | 0.483 us | 3.052 mA | 3.044 mA | 0.25 % |
-| ss_hot | 0.1 us | 2 ns | 0.642 us | 3.018 mA | 3.011 mA | 0.24 % |
-| ss_hot | 0.1 us | 50 ns | 0.660 us | 3.018 mA | 3.011 mA | 0.24 % |
-| ss_hot | 0.3 us | 2 ns | 0.637 us | 3.018 mA | 3.011 mA | 0.24 % |
-| ss_hot | 0.3 us | 50 ns | 0.657 us | 3.018 mA | 3.011 mA | 0.24 % |
-| ss_hot | 0.6 us | 2 ns | 0.636 us | 3.018 mA | 3.011 mA | 0.24 % |
-| ss_hot | 0.6 us | 50 ns | 0.656 us | 3.018 mA | 3.011 mA | 0.24 % |
-| ss_hot | 1 us | 2 ns | 0.635 us | 3.018 mA | 3.011 mA | 0.25 % |
-| ss_hot | 1 us | 50 ns | 0.657 us | 3.018 mA | 3.011 mA | 0.25 % |
-| ss_cold | 0.1 us | 2 ns | 0.830 us | 3.031 mA | 3.029 mA | 0.08 % |
-| ss_cold | 0.1 us | 50 ns | 0.893 us | 3.031 mA | 3.029 mA | 0.06 % |
-| ss_cold | 0.3 us | 2 ns | 0.786 us | 3.031 mA | 3.029 mA | 0.06 % |
-| ss_cold | 0.3 us | 50 ns | 0.885 us | 3.031 mA | 3.029 mA | 0.06 % |
-| ss_cold | 0.6 us | 2 ns | 0.780 us | 3.031 mA | 3.029 mA | 0.07 % |
-| ss_cold | 0.6 us | 50 ns | 0.883 us | 3.031 mA | 3.029 mA | 0.07 % |
-| ss_cold | 1 us | 2 ns | 0.784 us | 3.031 mA | 3.029 mA | 0.07 % |
-| ss_cold | 1 us | 50 ns | 0.883 us | 3.031 mA | 3.029 mA | 0.06 % |
-| ff_hot | 0.1 us | 2 ns | 0.234 us | 4.175 mA | 4.154 mA | 0.51 % |
-| ff_hot | 0.1 us | 50 ns | 0.319 us | 4.174 mA | 4.154 mA | 0.48 % |
-| ff_hot | 0.3 us | 2 ns | 0.224 us | 4.179 mA | 4.154 mA | 0.61 % |
-| ff_hot | 0.3 us | 50 ns | 0.317 us | 4.174 mA | 4.154 mA | 0.49 % |
-| ff_hot | 0.6 us | 2 ns | 0.228 us | 4.176 mA | 4.154 mA | 0.54 % |
-| ff_hot | 0.6 us | 50 ns | 0.317 us | 4.174 mA | 4.154 mA | 0.49 % |
-| ff_hot | 1 us | 2 ns | 0.234 us | 4.174 mA | 4.154 mA | 0.49 % |
-| ff_hot | 1 us | 50 ns | 0.319 us | 4.174 mA | 4.154 mA | 0.50 % |
-| ff_cold | 0.1 us | 2 ns | 0.461 us | 2.243 mA | 2.236 mA | 0.31 % |
-| ff_cold | 0.1 us | 50 ns | 0.518 us | 2.243 mA | 2.236 mA | 0.30 % |
-| ff_cold | 0.3 us | 2 ns | 0.456 us | 2.242 mA | 2.236 mA | 0.28 % |
-| ff_cold | 0.3 us | 50 ns | 0.518 us | 2.242 mA | 2.236 mA | 0.28 % |
-| ff_cold | 0.6 us | 2 ns | 0.451 us | 2.241 mA | 2.236 mA | 0.24 % |
-| ff_cold | 0.6 us | 50 ns | 0.516 us | 2.242 mA | 2.236 mA | 0.28 % |
-| ff_cold | 1 us | 2 ns | 0.450 us | 2.242 mA | 2.236 mA | 0.27 % |
-| ff_cold | 1 us | 50 ns | 0.516 us | 2.242 mA | 2.236 mA | 0.28 % |
+| tt | 0.1 us | 2 ns | 0.418 us | 3.052 mA | 3.044 mA | 0.26 % |
+| tt | 0.1 us | 50 ns | 0.431 us | 3.052 mA | 3.044 mA | 0.27 % |
+| tt | 0.3 us | 2 ns | 0.421 us | 3.052 mA | 3.044 mA | 0.26 % |
+| tt | 0.3 us | 50 ns | 0.431 us | 3.052 mA | 3.044 mA | 0.25 % |
+| tt | 0.6 us | 2 ns | 0.422 us | 3.052 mA | 3.044 mA | 0.26 % |
+| tt | 0.6 us | 50 ns | 0.431 us | 3.052 mA | 3.044 mA | 0.26 % |
+| tt | 1 us | 2 ns | 0.420 us | 3.052 mA | 3.044 mA | 0.26 % |
+| tt | 1 us | 50 ns | 0.431 us | 3.052 mA | 3.044 mA | 0.25 % |
+| ss_hot | 0.1 us | 2 ns | 0.599 us | 3.018 mA | 3.011 mA | 0.26 % |
+| ss_hot | 0.1 us | 50 ns | 0.596 us | 3.018 mA | 3.011 mA | 0.26 % |
+| ss_hot | 0.3 us | 2 ns | 0.611 us | 3.018 mA | 3.011 mA | 0.26 % |
+| ss_hot | 0.3 us | 50 ns | 0.596 us | 3.018 mA | 3.011 mA | 0.26 % |
+| ss_hot | 0.6 us | 2 ns | 0.612 us | 3.018 mA | 3.011 mA | 0.26 % |
+| ss_hot | 0.6 us | 50 ns | 0.595 us | 3.018 mA | 3.011 mA | 0.26 % |
+| ss_hot | 1 us | 2 ns | 0.613 us | 3.018 mA | 3.011 mA | 0.25 % |
+| ss_hot | 1 us | 50 ns | 0.595 us | 3.018 mA | 3.011 mA | 0.26 % |
+| ss_cold | 0.1 us | 2 ns | 0.572 us | 3.033 mA | 3.029 mA | 0.12 % |
+| ss_cold | 0.1 us | 50 ns | 0.596 us | 3.033 mA | 3.029 mA | 0.12 % |
+| ss_cold | 0.3 us | 2 ns | 0.734 us | 3.032 mA | 3.029 mA | 0.09 % |
+| ss_cold | 0.3 us | 50 ns | 0.598 us | 3.033 mA | 3.029 mA | 0.12 % |
+| ss_cold | 0.6 us | 2 ns | 0.761 us | 3.032 mA | 3.029 mA | 0.07 % |
+| ss_cold | 0.6 us | 50 ns | 0.628 us | 3.033 mA | 3.029 mA | 0.11 % |
+| ss_cold | 1 us | 2 ns | 0.758 us | 3.032 mA | 3.029 mA | 0.08 % |
+| ss_cold | 1 us | 50 ns | 0.628 us | 3.033 mA | 3.029 mA | 0.11 % |
+| ff_hot | 0.1 us | 2 ns | 0.238 us | 4.172 mA | 4.152 mA | 0.47 % |
+| ff_hot | 0.1 us | 50 ns | 0.279 us | 4.171 mA | 4.152 mA | 0.46 % |
+| ff_hot | 0.3 us | 2 ns | 0.235 us | 4.172 mA | 4.152 mA | 0.47 % |
+| ff_hot | 0.3 us | 50 ns | 0.279 us | 4.172 mA | 4.152 mA | 0.47 % |
+| ff_hot | 0.6 us | 2 ns | 0.238 us | 4.172 mA | 4.152 mA | 0.47 % |
+| ff_hot | 0.6 us | 50 ns | 0.279 us | 4.172 mA | 4.152 mA | 0.47 % |
+| ff_hot | 1 us | 2 ns | 0.250 us | 4.172 mA | 4.152 mA | 0.48 % |
+| ff_hot | 1 us | 50 ns | 0.283 us | 4.172 mA | 4.152 mA | 0.47 % |
+| ff_cold | 0.1 us | 2 ns | 0.449 us | 2.242 mA | 2.235 mA | 0.31 % |
+| ff_cold | 0.1 us | 50 ns | 0.471 us | 2.241 mA | 2.235 mA | 0.25 % |
+| ff_cold | 0.3 us | 2 ns | 0.448 us | 2.241 mA | 2.235 mA | 0.26 % |
+| ff_cold | 0.3 us | 50 ns | 0.469 us | 2.241 mA | 2.235 mA | 0.26 % |
+| ff_cold | 0.6 us | 2 ns | 0.449 us | 2.240 mA | 2.235 mA | 0.24 % |
+| ff_cold | 0.6 us | 50 ns | 0.469 us | 2.241 mA | 2.235 mA | 0.26 % |
+| ff_cold | 1 us | 2 ns | 0.445 us | 2.241 mA | 2.235 mA | 0.25 % |
+| ff_cold | 1 us | 50 ns | 0.469 us | 2.241 mA | 2.235 mA | 0.26 % |
