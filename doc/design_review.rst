@@ -194,22 +194,122 @@ The third step built the behavioural model, the band search and the datasheet. C
    * - T3
      - Choosing the nearest count at vtune 0.9 V leaves only about 0.8 % of margin at the band boundaries, which one count, the target's rounding and 20 mV of vtune hold error use up.
      - wrong band
-     - Choice by reach: each count is scaled by its code's reach ratios (fixed point in the RTL, printed by ``scripts/reach_ratios.py`` from the model's tables) and the code with the most margin wins, walking from code 01 while the margin grows. The window is 256 clk cycles (8 us), sized on the tightest pair, codes 00 and 01 at ss_hot (note on the band-search margin).
-     - Row logic_bench over every 2 MHz channel at the five corners' tables, vtune held at 0.88 and 0.92 V, three fdiv phases: 0 failures. Longest search 27.5 us. The planted fault threshold_off_by_one gives 6 failures on a patched copy and is caught in the sign-off run. Met.
+     - Choice by reach: each count is scaled by its code's reach ratios (fixed point, generated into ``rtl/reach_ratios.svh`` by ``make ratios`` from transistor points at the five corners) and the code with the most margin wins, walking from code 01 while the margin grows. The window is 256 clk cycles (8 us), sized on the tightest pair, codes 00 and 01 at ss_hot (note on the band-search margin).
+     - Row logic_bench over every 2 MHz channel at the five corners' tables, vtune held at 0.88 and 0.92 V, three fdiv phases: 0 failures. Longest search 27.5 us. The planted fault ratio_case_copied (code 10's line of ratio_high left reading the low ratio) gives 281 failures on a patched copy. The fault before it, each high ratio typed from the code above, gave none once the bands overlapped by 31 MHz or more, so it was replaced. Met.
    * - T5
      - Tables committed for the logic bench go stale when the layout moves the bands.
      - logic passes against an old VCO
      - The model's command bench writes its own corner's table and runs the same testbench on it (row band_failures, every corner). The committed tables name their generator (``make model``).
-     - This happened once: the layout revision that cut the tank's loss moved the bands by about 0.5 %, and the model bench gave 2 failures at ff_cold with the ratios of the earlier tables. The ratios were printed again from the new tables. Row band_failures: 0 at every corner. The planted fault bank_bit0_grown draws bank bit 0's MIMs 15.8 um a side instead of 13.97 in the sheet and the layout alike; in a trial with signoff sim of the model bench at each corner, codes 01 and 11 fell by 1.1 to 1.4 % and band_failures gave 11 to 66 at ss_cold, ss_hot, ff_hot and ff_cold (0 at tt); as a sign-off fault it failed band_failures at 4 of 5 corners (66 at ss_hot) in ``signoff run --only faults``. A shift of every code by 1 % alike, tried on the committed tables scaled by 0.99 and 1.01, gave no failure: the search measures each code and picks by ratios, and coverage has room for it. Met.
+     - This happened once: the layout revision that cut the tank's loss moved the bands by about 0.5 %, and the model bench gave 2 failures at ff_cold with the ratios of the earlier tables. The ratios were printed again from the new tables. Row band_failures: 0 at every corner. The planted fault bank_bit0_grown first drew bank bit 0's MIMs 15.8 um a side instead of 13.97 and failed band_failures at 4 of 5 corners. With the bank cut for a wider overlap it draws bit 0 with bit 1's length (15.79 um instead of 11.14) in the sheet and the layout alike; in a trial with signoff sim of the model bench it gave 21 failures at ff_cold and none at ss_hot and ff_hot. Bit 0 drawn square at 13.97 um, the smaller slip, gave only 2 failures at ff_cold, so the larger one is planted. A shift of every code by 1 % alike, tried on the committed tables scaled by 0.99 and 1.01, gave no failure: the search measures each code and picks by ratios, and coverage has room for it. Met.
    * - Band overlap and search time
      - Transistor sweeps of the core before its last layout revision gave codes 00 and 01 only 3.8 MHz of overlap at ss_hot, which needed a 32 us window and a 99.5 us search, long against a sub-microsecond wake.
      - slow band search
-     - The overlap grew to 12.2 MHz with the revised core, which allowed the 8 us window.
-     - make logic: 18.8 us with two windows, 27.5 us with three. A VCO with wider band overlap would allow a shorter window still. Not done.
+     - The overlap grew to 12.2 MHz on the model's tables with the revised core, which allowed the 8 us window. The band plan of the fourth step widened it to 31 MHz or more on transistors (case U1 below).
+     - make logic: 18.8 us with two windows, 27.5 us with three. The shorter window is the fifth step's.
    * - R8 and the model's noise
      - The model's phase-noise estimate must hold the tail's noise that converts to frequency.
      - phase noise underestimated
      - The model adds an AM-to-FM term of the tail noise at 1 MHz, with df/dItail taken from the model itself.
-     - Row phase_noise: -115.9 dBc/Hz worst (ff_cold), stretch met, tail the largest term at every corner. make tailmod (runs/tailmod.md) steps the tail gate on transistors at each corner's phase-noise point: df/dItail is 7.6 and 7.8 MHz/mA at tt and ss_hot, where the model gives 2.4 and 1.6, within 0.2 MHz/mA of the model at ss_cold and ff_hot, and -1.4 against the model's -3.8 at ff_cold. The model leaves out whatever else moves the frequency with the tail current besides the varactor's swing-averaged capacitance. With the transistors' slope, the FM term is -128.4 dBc/Hz at most and the totals move by 0.3 dB at most (tt -117.1, ss_hot -117.6); the worst stays -115.9 dBc/Hz at ff_cold, where the model's slope is the larger. Met.
+     - Row phase_noise: -115.8 dBc/Hz worst (ff_cold), stretch met, tail the largest term at every corner. make tailmod (runs/tailmod.md) steps the tail gate on transistors at each corner's phase-noise point of the widened band plan: df/dItail is -3.8 to 9.8 MHz/mA against the model's -2.7 to 3.6, so the model leaves out part of what moves the frequency with the tail current besides the varactor's swing-averaged capacitance. With the transistors' slope the FM term is -127.0 dBc/Hz at most and the worst total moves from -115.8 to -115.5 dBc/Hz (ff_cold), still inside the stretch. Met.
 
 The planted circuit fault band_bits_swapped (the band bits crossed where the top level instantiates vco) moves the model's agreement with the transistors from 0.4 % to 4.2 % at tt and is caught by model_agreement. The model's estimate has no flicker corner, and the tail's thermal density is read at 300 MHz rather than at twice the carrier, as the model's page says.
+
+Review of the built design
+--------------------------
+
+With every row of the specification met, the built design was read again as a designer reads it at a review, with off-table runs on the extracted core. Cases U1 to U10 came from that reading, V1 to V5 from the review of the plan's later steps, and W1 from tune runs made after it. The band plan and the repairs below are the fourth step. Results are from the sign-off run that the datasheet names unless a command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - U1
+     - A radio waits 18.7 to 27.5 us for a valid band after pd falls, because neighbouring bands overlapped by 10 to 12 MHz at ss_hot on the model's tables (0.9 MHz on transistors), which needed 8 us count windows.
+     - the main figure lost at system level
+     - Step 4 widens the overlap (bank bits cut to 0.8 of their step, varactors W 360 um, fixed MIMs 16.56 um) and adds row pick_margin (note on the band overlap). Step 5 carries the warm wake and the shorter search, with rows select_time_us and search_time_us.
+     - Row pick_margin: 14.1 MHz at ss_hot, 26.6 MHz at tt, met. Overlaps are now 31 to 73 MHz over the corners (make ratios). The search still counts 8 us windows, 27.5 us at most (make logic). select_time_us and search_time_us wait for step 5.
+   * - U2
+     - The band search returns invalid codes without err: an unreachable target gets the nearest code, clk stopped inside a window gives wrong codes, missing fdiv edges give wrong codes, and start held across pd leaves a stale done.
+     - a band the loop cannot lock, unflagged
+     - Step 5 (robustness cases of the search with a warm wake).
+     - Not run in this step.
+   * - U3
+     - vocm followed the PMOS while the divider's headroom follows the NMOS: at fs (1.8 V, 27 C) the divider tail kept 62.4 mV over Vdsat at the worst instant, and the osc bench averaged over the cycle.
+     - breaks the next stage at a skew no corner covers
+     - vocm is now the gate of a replica of the divider's input device (nfet_01v8, L 0.15 um, near its current density) standing on a res_high_po drop that goes as absolute temperature. Row divider_headroom reads the worst instant of the steady window (note on vocm from a replica of the divider input).
+     - Row divider_headroom: 182.6 mV at ff_cold, met. make crossings (runs/crossings.md): 125.8 mV least (ff, 1.62 V, -40 C, passives high), 249 mV at fs and 209 mV at sf, 271 and 233 mV at the two low-passive crossings.
+   * - U4
+     - At ss, 1.62 V, 85 C with low passives the vocm PMOS kept 76.9 mV over Vdsat (and the casc_raw source 96.6 mV).
+     - bias device out of saturation
+     - Both current sources hang on a gate of their own at a quarter of the bus's current density (same note).
+     - Row bias_headroom: 170.4 mV at ss_hot, met. make crossings: 121.8 mV least (ss, 1.62 V, 85 C, passives low).
+   * - U5
+     - Swing was read only at the ends of vtune, while code 00 fell to 728 mVpp at vtune 0.5 V at ff_cold.
+     - a corner could miss 400 mVpp unseen
+     - The tune bench reads every code at vtune 0.2, 0.5, 0.9 and 1.6 V, and row swing takes the least of the sixteen points.
+     - Row swing: 575.4 mVpp at ff_cold over the sixteen points, met.
+   * - Start-up margin over vtune
+     - Row startup_margin was read at vtune 0.9 V only.
+     - start-up unseen at other vtune
+     - tank_ac reads every code at vtune 0.2, 0.9 and 1.6 V and takes the least (note on the start-up margin over vtune). Code 11 at vtune 0.2 V is the least point at every corner.
+     - Row startup_margin: 2.37 at ss_hot (code 11, vtune 0.2 V), met. make pex-rc (runs/pex-rc.md, ff_cold, code 11, vtune 0.9 V): 2.79 on the capacitance extraction and 2.27 on the resistance extraction, swing 580.4 and 487.6 mVpp.
+   * - U6
+     - The envelope deck held the tail filter's latch cleared through an ideal switch for the whole run.
+     - hides a latch upset in the wake and start-up rows
+     - The switch is closed for the operating points only and open for the whole transient; ``.ic`` holds the latch for the transient's own operating point, and the deck prints pdl's peak (note on the latch clear in the envelope deck).
+     - Rows wake 0.605 us (ss_hot), wake_mismatch 0.62 to 0.70 us over 10 samples at ss_cold and startup_mismatch 20 of 20 samples at ss_hot, all met. pdl stayed under 1 mV in every run of the bench repair (wake at five corners, 10 and 20 samples).
+   * - U7
+     - stress_junction's figure took the MIMs as well, whose 2.41 V would fail it with every junction met.
+     - a pending row read wrongly
+     - The figure takes oxide and junction terms only; the MIMs keep row stress_mim (note on the stress bench's figure).
+     - Row stress_junction: 2.45 V at ff_hot, still unmet and listed in signoff/pending for the reason there. stress_mim: 2.42 V at ff_hot, met.
+   * - U8
+     - vbank recovered over some 3 us after pd fell, so frequency crept by up to 1 MHz after the amplitude had settled.
+     - the warm wake and the loop see a moving VCO
+     - vbank comes from a class-AB follower between the divider's resistors, so it charges the plates within the window (note on vbank settling at wake).
+     - make wakefull (runs/wakefull.md) at tt, ss_cold and ff_hot: frequency +0.020, +0.070 and -0.004 MHz from final 2 us after pd falls, against 0.5 MHz.
+   * - U9
+     - The ramp detector does not re-arm after a dip below the supply range, so the tail returns through its filters.
+     - outside the supply range
+     - No circuit fix: a clamp that re-arms the detector would draw current in slow ramps and need its own bias (note on a supply dip below the range). The behaviour is stated in the datasheet's operating notes.
+     - make dip (runs/dip.md, tt): the window does not open again, the tail is within 2 % 2 ns after the return and stays 0.6 to 0.8 % low over the 3 us recorded, and the swing stays within 1 dB.
+   * - U10
+     - The model's tail terms: by the impulse sensitivity function at tt the model is 1.8 dB pessimistic and its K_tail six times low.
+     - phase-noise margin misread
+     - Step 8 (phase noise on transistors).
+     - make tailmod (runs/tailmod.md) at the model's new phase-noise points: df/dItail on transistors is -3.8 to 9.8 MHz/mA against the model's -2.7 to 3.6, and with the transistors' slope the worst total moves from -115.8 to -115.5 dBc/Hz (ff_cold). The ISF bench is not built yet.
+   * - V1
+     - The margin that matters is that of the code the RTL picks with its constant ratios, not the best code's.
+     - a row on the best code passes while the pick fails
+     - Row pick_margin applies the RTL's own walk and ratios, read from the same generated file (``rtl/reach_ratios.svh``), to the tune bench's transistor points at every corner. The ratios come from transistor points at the five corners (``make ratios``), not from the model's tables, whose band tops differ by up to 1 %.
+     - Row pick_margin: 14.1 MHz at ss_hot, 26.6 MHz at tt, met. With the core and ratios before this step it was -4.0 MHz at ss_hot (note on the band overlap). Row band_failures: 0 at every corner on the model's fresh tables.
+   * - V2
+     - The warm wake's drift budget (temperature and supply about 0.36 %, with hold and count about 0.43 %).
+     - the loop cannot lock after a warm wake
+     - Step 5. The pick margin of this step, 14.1 MHz (0.58 %) at the least, is above that budget.
+     - Not run in this step.
+   * - V3
+     - A warm selection cannot end within 1 us if it scales the counts at each start.
+     - misses its own row
+     - Step 5 (band edges scaled once at the end of a calibration).
+     - Not run in this step.
+   * - V4
+     - The follower's row would be driven harder than the drawn tank gives.
+     - weak follower passes
+     - Step 7 (followers drawn, drive 0.29 V peak differential).
+     - make pex-rc was run again on this core: the resistance extraction loses 16 % of swing against the capacitance extraction (487.6 against 580.4 mVpp at ff_cold, code 11).
+   * - V5
+     - The ISF bench's cost and accuracy.
+     - CI time, wrong steps
+     - Step 8.
+     - Not run in this step.
+   * - W1
+     - The tops of the bands move with temperature: at vtune 0.2 V the gate's swing reaches the varactor's C-V knee, so f(0.2 V) / f(0.9 V) runs from about 1.04 at ff_hot to 1.064 at ff_cold.
+     - constant ratios wrong by up to 1 %
+     - The larger overlap absorbs it, with the high ratios placed to give the most margin at all five corners at once. The knee was not moved: the varactor keeps its channel on vss, so row tune_slope holds as before.
+     - Row pick_margin, met at the hot and the cold corners alike: 14.1 MHz at ss_hot, 14.6 MHz at ff_cold, 17.5 MHz at ss_cold and 18.7 MHz at ff_hot. Row tune_slope: 0 MHz at every corner, met.

@@ -143,7 +143,7 @@ text += ["## Pins", "",
          "| pd | input | power-down, 1.8 V CMOS, high is off; any pulse gives a complete power-down and wake |",
          "| b1, b0 | input | band code; 00 is the highest band, 11 the lowest |",
          "| vtune | input | 0.2 to 1.6 V, high impedance; frequency falls as vtune rises |",
-         "| outp, outn | output | AC-coupled follower outputs at about 1.25 V for the divider's input pair |",
+         "| outp, outn | output | AC-coupled follower outputs at about 1.27 V for the divider's input pair, set by a replica of its input device |",
          "| tankp, tankn | analog | the inductor's pins on the drawn core's top edge |", ""]
 
 text += ["## Specification", "",
@@ -181,7 +181,20 @@ text += ["", "From `make model`, recorded in `runs/model.md`.", ""]
 text += ["## Band search", "",
          f"The longest search from start to done over every channel and corner table of the logic bench is "
          f"{max(search.values()):.2f} us (bench band_search in the sign-off run). Its logic is described in "
-         "`doc/band_search.md`.", ""]
+         "`doc/band_search.md`.", "",
+         "For every channel from 2.380 to 2.504 GHz in 1 MHz steps, the code that the search's own reach ratios "
+         "pick from the transistor frequencies at vtune 0.9 V keeps this much room to the nearer end of its reach "
+         "(vtune 0.2 to 1.6 V), least over the channels (bench tune in the sign-off run, extracted core, row "
+         "pick_margin, at least 12 MHz):", "",
+         "| Corner | Pick margin (MHz) | Worst channel (GHz) | Code there |", "|---|---|---|---|"]
+for corner in CORNERS:
+    log = os.path.join(MAIN, "spec", "tune", corner, "post.log")
+    picked = {name: figures_in(log, name) for name in ("pick_margin_mhz", "pick_channel_ghz", "pick_code")}
+    if not all(picked.values()):
+        fail(f"{log} lacks the pick margin's figures")
+    margin, channel, code = (next(iter(picked[name].values())) for name in picked)
+    text.append(f"| {corner} | {margin:.1f} | {channel:.3f} | {int(code):02b} |")
+text.append("")
 
 dip = read("runs/dip.md")
 text += ["## Operating notes", "",

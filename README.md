@@ -2,7 +2,7 @@
 
 tamedtank is a 2.4 GHz LC voltage-controlled oscillator with its own bias, in SKY130 on 1.8 V devices, for the synthesizer of a duty-cycled 2.4 GHz radio. Its main figure is wake-up time: from power-down to steady amplitude in under 2 us, so that the radio can sleep between packets.
 
-An NMOS cross-coupled pair on a cascode tail mirror drives a 2 nH tank. Inversion-mode nfet_01v8 varactors behind MIM coupling capacitors tune it, and a two-bit MIM bank with NMOS switches picks the band. A weak-inversion beta multiplier biases everything, and source followers, AC-coupled to a common mode of about 1.25 V, drive the NMOS input pair of the next-stage divider.
+An NMOS cross-coupled pair on a cascode tail mirror drives a 2 nH tank. Inversion-mode nfet_01v8 varactors behind MIM coupling capacitors tune it, and a two-bit MIM bank with NMOS switches picks the band. A weak-inversion beta multiplier biases everything, and source followers, AC-coupled to a common mode of about 1.27 V that tracks the divider's NMOS, drive the NMOS input pair of the next-stage divider.
 
 What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 7 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filter on the cascode gate, and it is also held open while the supply rises, so a power-up ramp settles as a wake does. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.5 mV on the tail gate (wake bench). Any pd pulse empties the filter capacitor, so a pulse that arrives during a wake gives a complete new wake.
 
@@ -32,47 +32,48 @@ Every figure below comes from one `signoff run signoff/tamedtank.toml` of this r
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Lower end of tuning coverage | at most 2.380 GHz | 2.332 GHz | ss_cold | extracted core |
-| Upper end of tuning coverage | at least 2.504 GHz | 2.557 GHz | ss_hot | extracted core |
-| Divider-input swing, least over codes and vtune | at least 400 mVpp | 552 mVpp | ff_cold | extracted core |
-| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.430 GHz | tt | extracted core |
-| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 670 mVpp | ff_cold | extracted core |
-| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.908 us | ss_cold | schematic bias and filter, extracted core |
+| Lower end of tuning coverage | at most 2.380 GHz | 2.363 GHz | ss_cold | extracted core |
+| Upper end of tuning coverage | at least 2.504 GHz | 2.526 GHz | ss_hot | extracted core |
+| Divider-input swing, least over codes and vtune 0.2, 0.5, 0.9 and 1.6 V | at least 400 mVpp | 575 mVpp | ff_cold | extracted core |
+| Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.419 GHz | tt | extracted core |
+| Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 680 mVpp | ff_cold | extracted core |
+| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.605 us | ss_hot | schematic bias and filter, extracted core |
 | Start-up in each of 20 mismatch samples | every sample | 20 of 20 | ss_hot | extracted core |
 | Reference start-up on supply ramps and pd pulses | starts | starts | every corner | schematic bias |
-| Supply current, running | at most 8 mA | 4.16 mA | tt | extracted core |
-| Supply current, powered down | at most 2 uA | 0.12 uA | ff_hot | extracted core |
+| Supply current, running | at most 8 mA | 4.18 mA | tt | extracted core |
+| Supply current, powered down | at most 2 uA | 0.115 uA | ff_hot | extracted core |
 | Tuning coverage of the core alone (`signoff/vco_core.toml`) | 0 MHz uncovered | 0 MHz | every corner | extracted core |
-| Phase noise at 1 MHz from 2.44 GHz (stretch -114) | at most -108 dBc/Hz | -115.9 dBc/Hz | ff_cold | model estimate |
-| Model against transistors, band 01, vtune 0.9 V | at most 1 % | 0.70 % | ss_cold | model against extracted core |
+| Phase noise at 1 MHz from 2.44 GHz (stretch -114) | at most -108 dBc/Hz | -115.8 dBc/Hz | ff_cold | model estimate |
+| Model against transistors, band 01, vtune 0.9 V | at most 1 % | 0.79 % | ss_cold | model against extracted core |
 | Band-search testbench failures | 0 | 0 | no corner, five VCO tables | logic in Icarus |
 | Band-search outputs unknown after reset | 0 | 0 | no corner | logic in Icarus |
-| Band-search worst slack, slow and fast, 5 % derate | at least 0 ns | 0.048 ns | no corner | OpenROAD flow, sky130hd |
+| Band-search worst slack, slow and fast, 5 % derate | at least 0 ns | 0.033 ns | no corner | OpenROAD flow, sky130hd |
 | Band-search routing violations | 0 | 0 | no corner | OpenROAD flow, sky130hd |
 
 The project adds rows of its own from the design review, in the same run:
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Divider tail Vds over Vdsat | at least 100 mV | 176 mV | ss_hot |
-| Bias devices' Vds over Vdsat | at least 100 mV | 147 mV | ss_hot |
+| Band search's pick: least room from a channel to the end of its code's reach | at least 12 MHz | 14.1 MHz | ss_hot |
+| Divider tail Vds over Vdsat, worst instant of the cycle | at least 100 mV | 183 mV | ff_cold |
+| Bias devices' Vds over Vdsat | at least 100 mV | 170 mV | ss_hot |
 | Vgs, Vgd and Vds of tank-side devices (tt, ss) | at most 1.95 V | 1.84 V | tt |
-| The same above the supply (ff) | at most 0.1 V | 0.059 V | ff_hot |
-| Across any MIM | at most 5 V | 2.41 V | ff_hot |
-| Any oxide or junction, body included | at most 1.95 V | 2.48 V, missed | ff_hot |
-| Start-up margin (running pair's negative conductance over tank loss) | at least 2 | 2.19 | ss_hot |
+| The same above the supply (ff) | at most 0.1 V | 0.049 V | ff_hot |
+| Across any MIM | at most 5 V | 2.42 V | ff_hot |
+| Any oxide or junction, body included (MIMs excepted) | at most 1.95 V | 2.45 V, missed | ff_hot |
+| Start-up margin (running pair's negative conductance over tank loss), every code at vtune 0.2, 0.9 and 1.6 V | at least 2 | 2.37 | ss_hot |
 | Tail current noise at 1 MHz | at most 120 pA/rtHz | 82 pA/rtHz | ff_hot |
 | Noise across the varactors at 1 MHz | at most 6 nV/rtHz | 5.6 nV/rtHz | ss_hot |
 | Frequency settled after a 0.2 V vtune step (tt) | at most 1 us | 0.04 us | tt |
 | Largest frequency rise over vtune, codes 00 and 11 | at most 0 MHz | 0 MHz | every corner |
-| Tail overshoot after a pd pulse during a wake | at most 5 % | 0.49 % | ff_hot |
-| Tail settled after power-on ramps | at most 2 us | 0.85 us | ss_cold |
-| Wake-up in 10 mismatch samples | at most 2 us | 0.97 us | ss_cold |
+| Tail overshoot after a pd pulse during a wake | at most 5 % | 0.47 % | ff_hot |
+| Tail settled after power-on ramps | at most 2 us | 0.62 us | ss_cold |
+| Wake-up in 10 mismatch samples | at most 2 us | 0.70 us | ss_cold |
 | Band-search failures on the model's fresh table of each corner | 0 | 0 | every corner |
 
-Wake-up splits into 0.32 to 0.90 us of tail settling and 6 to 9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 22 to 357 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core, run outside CI (`make pex-rc`, `runs/pex-rc.md`), gives at ff_cold, code 11, an Rp of 195 ohm against 233 ohm on the capacitance extraction, a divider-input swing of 469 mVpp against 568 mVpp, and a start-up margin of 2.19 against 2.64, so both still meet their limits (400 mVpp and 2).
+Wake-up splits into 0.28 to 0.60 us of tail settling and 6.5 to 8.9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 11 to 379 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core, run outside CI (`make pex-rc`, `runs/pex-rc.md`), gives at ff_cold, code 11, vtune 0.9 V, an Rp of 202 ohm against 246 ohm on the capacitance extraction, a divider-input swing of 488 mVpp against 580 mVpp, and a start-up margin of 2.27 against 2.79, so both still meet their limits (400 mVpp and 2).
 
-Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`), supply pushing at band 01 (`make pushing`, `runs/pushing.md`), the model's table and error budget (`make model`, `runs/model.md`), the resistance extraction of the core against its capacitance extraction (`make pex-rc`, `runs/pex-rc.md`, about 15 minutes of one core), and the tail current's pull on frequency on transistors at the model's phase-noise points (`make tailmod`, `runs/tailmod.md`).
+Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt, ss_cold and ff_hot with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), a supply dip below the range (`make dip`, `runs/dip.md`), the transistor points from which the band search's ratios are generated (`make ratios`, `tests/cases/tune_points.txt`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`), supply pushing at band 01 (`make pushing`, `runs/pushing.md`), the model's table and error budget (`make model`, `runs/model.md`), the resistance extraction of the core against its capacitance extraction (`make pex-rc`, `runs/pex-rc.md`, about 15 minutes of one core), and the tail current's pull on frequency on transistors at the model's phase-noise points (`make tailmod`, `runs/tailmod.md`).
 
 ## Ports
 
@@ -82,20 +83,20 @@ Longer records that CI does not run are in `runs/`, each made by a make target o
 | pd | input | power-down, 1.8 V CMOS, high is off; any pulse gives a complete power-down and a complete wake window |
 | b1, b0 | input | band code; 00 is the highest band, 11 the lowest |
 | vtune | input | 0.2 to 1.6 V, high impedance; frequency falls as vtune rises |
-| outp, outn | output | AC-coupled follower outputs at about 1.25 V, for the divider's input pair |
+| outp, outn | output | AC-coupled follower outputs at about 1.27 V (1.11 to 1.39 V over corners and crossings), set by a replica of the divider's input device |
 
 ## Blocks
 
 | Cell | Source | Contents |
 |---|---|---|
-| vco_core | `xschem/vco_core.sch`, drawn by `layout/vco_core.tcl` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors with their channel on vss behind 2.9 pF MIM fed through 0.5 kohm, fixed MIM, two bank bits with switches and plate bias, bank switch gates fed through 10 kohm from their bits |
-| bias | `xschem/bias.sch` | weak-inversion beta multiplier on res_high_po, start-up, power-down, iref, raw casc, vbf, idly, vbank and vocm |
+| vco_core | `xschem/vco_core.sch`, drawn by `layout/vco_core.tcl` | pair (W 200 um), cascode tail mirror 100 to 1 with its reference, varactors (W 360 um) with their channel on vss behind 2.9 pF MIM fed through 0.5 kohm, fixed MIM, two bank bits with switches and plate bias, sized so that neighbouring bands overlap by 31 MHz or more, bank switch gates fed through 10 kohm from their bits |
+| bias | `xschem/bias.sch` | weak-inversion beta multiplier on res_high_po, start-up, power-down, iref, raw casc, vbf, idly, vbank from a class-AB follower, and vocm from a replica of the divider's input device |
 | tail_filter | `xschem/tail_filter.sch` | power-down latch, Rf and Cf, filter on casc, their bypass switches, window delay on a MIM capacitor, supply-ramp hold of the window, gate pull-down |
 | follower | `xschem/follower.sch` | NMOS source follower with a 0.5 mA sink, MIM coupling and res_high_po bias to vocm (used twice) |
 | inductor | `spice/inductor.spice` | lumped 2 nH in two halves, series loss for Q 12 at 2.44 GHz |
 | vco | `spice/vco.spice` | core, bias, tail filter and followers; brings the tank out |
 | tamedtank | `spice/tamedtank.spice` | vco and inductor |
-| band_search | `rtl/band_search.sv` | SystemVerilog band search that picks the band code at wake-up by counting fdiv per code (`doc/band_search.md`) |
+| band_search | `rtl/band_search.sv`, `rtl/reach_ratios.svh` | SystemVerilog band search that picks the band code at wake-up by counting fdiv per code, with reach ratios generated by `make ratios` (`doc/band_search.md`) |
 | model | `model/` | Python model of frequency, amplitude, wake-up and phase noise, with parameters from block benches at each corner (`doc/model.md`) |
 
 Leaf cells are xschem schematics, netlisted at build time with the kit's xschemrc into `build/netlist/`. The core's layout is drawn at build time too, by Magic into `build/`, and `make extract` takes its extraction through signoff and merges the parallel fingers (`scripts/merge_fingers.py`) into the netlist that both configurations simulate. The benches in `bench/` are plain ngspice decks, and `measure/` holds the Python that their post scripts use.
@@ -115,7 +116,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | `make wake CORNER=ss TEMP=85` | runs the bias-settling and envelope benches at that corner and prints their sum |
 | `make tune` | sweeps vtune from 0.2 to 1.6 V in 0.1 V steps on each of the four band codes and records a table, Kvco and plots in `runs/` |
 | `make pushing` | frequency against the IP's supply at band 01, recorded in `runs/` |
-| `make wakefull` | runs the whole enable-to-steady transient at tt and records it in `runs/` |
+| `make wakefull` | runs the whole enable-to-steady transient at tt, ss_cold and ff_hot and records it in `runs/`, with the frequency 2 us after pd falls |
 | `make pulses` | tail recovery after pd pulses from 0.3 ns to 1 us, from steady running at tt, ss_cold and ff_cold and during a wake at every corner |
 | `make layout` | draws the core in Magic into `build/`, checks each piece and the whole in Magic's full DRC, and prints the tank rails' resistance |
 | `make extract` | the core's extraction with its fingers merged, for the benches |
@@ -123,7 +124,9 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | `make pex` | draws and extracts the core, runs `signoff/vco_core.toml` (DRC, LVS, extraction, core coverage), then the main configuration on the extraction |
 | `make pex-rc` | one resistance extraction of the core at ff_cold, code 11, against the capacitance extraction, recorded in `runs/` |
 | `make tailmod` | df/dItail on transistors at each corner's phase-noise point against the model's, recorded in `runs/` |
-| `make crossings` | the shortest bench of each block at the three crossings of the specification's ranges, recorded in `runs/` |
+| `make crossings` | the shortest bench of each block at seven crossings of the specification's ranges (process skews and passives against transistors), recorded in `runs/` |
+| `make dip` | the whole circuit through a supply dip to 1.2 V for 1 us at tt, recorded in `runs/dip.md` |
+| `make ratios` | the tune bench at the five corners, its points in `tests/cases/tune_points.txt`, and the band search's reach ratios generated from them into `rtl/reach_ratios.svh` |
 | `make test` | what CI runs |
 | `make model` | the model at every corner and at the error budget's points; prints its table, writes the VCO tables in `tests/cases/` and `runs/model.md` |
 | `make logic` | the band search's testbench on every committed VCO table, then its reset test |

@@ -68,3 +68,7 @@ The four faults took 181 s of wall time together. The flow is the longest single
 ## After the resistance extraction and the fifth fault
 
 With the planted fault bank_bit0_grown added, one whole `time signoff run signoff/tamedtank.toml` took 10 min 15 s of wall time and 46 CPU-minutes (user time) on 8 cores with nothing else running, and `time signoff run signoff/vco_core.toml` took 26 s and 1.5 CPU-minutes. The five faults took 190 s together; the new one rebuilds the core's layout and extraction in its copy and runs the model bench at each corner. The spec check took 424 s, while the flow ran beside it.
+
+## After the band plan was widened
+
+The tune bench now reads sixteen points a corner instead of eight, tank_ac twelve codes and points instead of four, and bias, core and benches changed as the design review's fourth step asked. One `time make signoff` of this revision (both configurations, one after the other) took 13 min 0 s of wall time and 58 CPU-minutes (user time) on 8 cores with nothing else running. The five faults took 179 s together. On 2 cores the same work comes to about 30 minutes by the CPU time, at the edge of the 30 minutes aimed at; that was not run.
