@@ -61,7 +61,7 @@ The counted search spends part of that margin:
 | 20 mV of vtune hold error | up to 0.07 % | the slope near 0.9 V |
 | Sum | 0.17 %, 4 MHz | against 14.2 MHz (0.59 %) |
 
-The ratios used to come from the model's tables. The model places the top of each band up to 1 % away from the transistors (tt, code 00: 1.0600 against 1.0492), which alone would use most of the margin, so the ratios are now taken from transistor points. The model's tables still drive the testbench, and the model's own bench runs it on its fresh table at every corner (row band_failures), so a band plan that moves away from the committed ratios fails the sign-off in two rows.
+The ratios used to come from the model's tables. The model places the top of each band up to 1 % away from the transistors (tt, code 00: 1.0600 against 1.0492), which alone would use most of the margin, so the ratios are now taken from transistor points. The model's tables still drive the testbench, and the model's own bench runs it on its fresh table at every corner (row band_failures), so a band plan that moves away from the committed ratios is judged in two rows of the sign-off.
 
 ## Testbench
 

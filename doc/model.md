@@ -62,7 +62,7 @@ The pair and tail factors follow Rael and Abidi, "Physical processes of phase no
 
 The extracted core keeps no device names, so the model reads every figure at nets (tank pins, varactor gates, the centre tap) rather than at devices. The scalars pass through `parameters.txt` in the run folder and the tank sweep through `model_tank.txt`. `model/parameters.py` reads both back and fails on a missing, repeated or garbled figure, and on a sweep with a hole in it.
 
-One model run takes about 50 s of one core, of which the osc transient is 23 s and the other three decks 8 s. `make model` ran its 13 model runs and 5 tank samples in 6 min 14 s of wall time and 12 CPU-minutes, two simulations at a time.
+One model run takes about 50 s of one core, of which the osc transient is 23 s and the other three decks 8 s. On the revision that first recorded the model, `make model` ran its 13 model runs and 5 tank samples in 6 min 14 s of wall time and 12 CPU-minutes, two simulations at a time; it was not timed again.
 
 ## Results
 
@@ -70,25 +70,25 @@ From `make model` on this revision (`runs/model.md` holds the full record). Freq
 
 | Corner | Model (GHz) | Transistors (GHz) | Error (%) | Swing, model and transistors (mVpp) | Phase noise at 1 MHz (dBc/Hz) | FoM (dB) | Wake, model (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.4306 | 2.4401 | 0.39 | 892, 955 | -116.4 | -176.8 | 0.494 |
-| ss_hot | 2.3322 | 2.3365 | 0.19 | 805, 844 | -115.8 | -176.7 | 0.676 |
-| ss_cold | 2.5358 | 2.5531 | 0.68 | 920, 1008 | -116.6 | -177.4 | 0.906 |
-| ff_hot | 2.5384 | 2.5462 | 0.31 | 1268, 1354 | -117.3 | -175.9 | 0.326 |
-| ff_cold | 2.3292 | 2.3357 | 0.28 | 640, 677 | -115.6 | -176.9 | 0.527 |
+| tt | 2.4071 | 2.4192 | 0.50 | 909, 979 | -116.4 | -176.8 | 0.436 |
+| ss_hot | 2.3126 | 2.3196 | 0.30 | 826, 870 | -116.7 | -177.6 | 0.603 |
+| ss_cold | 2.5090 | 2.5290 | 0.79 | 939, 1040 | -116.5 | -177.3 | 0.570 |
+| ff_hot | 2.5132 | 2.5205 | 0.29 | 1298, 1386 | -117.4 | -176.0 | 0.285 |
+| ff_cold | 2.3077 | 2.3171 | 0.40 | 646, 680 | -115.8 | -177.1 | 0.478 |
 
-Over all 32 points of the transistor vtune sweep at tt (`make tune`, `runs/tune.md`), the model's table lies within 0.72 % (code 00, vtune 1.0 V). The model's wake-up follows the wake bench closely (0.906 against 0.908 us at ss_cold), since both take the same tail settling and the envelope adds only 5 to 9 ns.
+The model's wake-up takes the same tail settling as the wake bench and adds only 5 to 9 ns of envelope, so it follows that bench closely. The model places the top of each band, at vtune 0.2 V, up to about 1 % away from the transistors, which is why the band search's reach ratios are now generated from transistor points (page on the band search).
 
 ## Error budget
 
-Frequency at band 01, vtune 0.9 V, as a shift from tt at 1.8 V and 27 C (2.4306 GHz in the model).
+Frequency at band 01, vtune 0.9 V, as a shift from tt at 1.8 V and 27 C (2.4071 GHz in the model).
 
 | Source | Run | Model shift (MHz) | Transistor shift (MHz) |
 |---|---|---|---|
-| Process with its passives | ss, high and low capacitance, 1.8 V, 27 C | -97.2, +109.2 | -103.2, +117.4 |
-| | ff, low and high capacitance, 1.8 V, 27 C | +105.7, -100.1 | +109.5, -105.5 |
-| Supply | tt at 1.62 and 1.98 V | -1.2, +1.1 | -1.9, +1.7 |
-| Temperature | tt at -40 and 85 C | -2.3, +0.3 | -1.4, +0.9 |
-| Mismatch | 5 samples of the tank sweep at tt | sigma 0.15 | |
+| Process with its passives | ss, high and low capacitance, 1.8 V, 27 C | -94.9, +106.3 | -99.4, +114.1 |
+| | ff, low and high capacitance, 1.8 V, 27 C | +103.2, -97.4 | +105.4, -102.7 |
+| Supply | tt at 1.62 and 1.98 V | -1.2, +1.1 | -1.8, +1.6 |
+| Temperature | tt at -40 and 85 C | -2.8, +1.6 | -1.7, +1.0 |
+| Mismatch | 5 samples of the tank sweep at tt | sigma 0.16 | |
 
 The MIM corners dominate by far. Mismatch is read on the small-signal resonance of the tank sweep (`signoff sim sweeps/tamedtank.toml model_tank --samples 5`), not on the running oscillator.
 
@@ -96,13 +96,13 @@ Phase noise at 1 MHz from 2.44 GHz, in dBc/Hz, on the worst code that reaches th
 
 | Corner | Code, vtune | K_vco (MHz/V) | Tank | Pair | Tail | Varactor | Total |
 |---|---|---|---|---|---|---|---|
-| tt | 10, 0.27 V | -166 | -124.5 | -122.9 | -119.4 | -125.5 | -116.4 |
-| ss_hot | 01, 0.25 V | -179 | -124.1 | -122.0 | -119.2 | -123.9 | -115.8 |
-| ss_cold | 11, 0.44 V | -230 | -125.2 | -123.6 | -119.8 | -123.9 | -116.6 |
-| ff_hot | 11, 0.25 V | -179 | -126.0 | -124.3 | -120.7 | -124.2 | -117.3 |
-| ff_cold | 01, 0.39 V | -244 | -124.0 | -123.1 | -118.6 | -123.1 | -115.6 |
+| tt | 10, 0.32 V | -217 | -125.1 | -123.5 | -119.8 | -123.1 | -116.4 |
+| ss_hot | 00, 0.60 V | -213 | -126.0 | -124.0 | -120.5 | -122.4 | -116.7 |
+| ss_cold | 11, 0.52 V | -314 | -126.2 | -124.5 | -120.6 | -121.2 | -116.5 |
+| ff_hot | 11, 0.37 V | -220 | -127.0 | -125.3 | -121.3 | -122.4 | -117.4 |
+| ff_cold | 00, 0.64 V | -323 | -125.3 | -124.4 | -119.4 | -120.7 | -115.8 |
 
-The worst point is always the code that reaches 2.44 GHz lowest on its vtune range, where the varactor is steep. There the varactor term comes within a few dB of the others, while on the flat part of the curve (band 01 at 0.9 V at tt) it is -134 dBc/Hz. The tail's thermal noise mixed down from twice the carrier is the largest term at every corner (noise factor 5.6 to 5.9 in all), and its AM-to-FM part is small (K_tail of 1.5 to 4 MHz/mA in the model). The model's K_tail comes from the varactor's capacitance averaged over the swing alone. `make tailmod` (`runs/tailmod.md`) reads it on transistors at the same points by stepping the tail gate: 7.6 and 7.8 MHz/mA at tt and ss_hot, three to five times the model's, close to the model at ss_cold and ff_hot, and smaller at ff_cold. With the transistors' slope the FM term is at most -128.4 dBc/Hz, and the totals move by 0.3 dB at most, none at the worst corner (ff_cold). The limit of -108 dBc/Hz is met with 7.6 dB to spare at the worst corner, and the -114 stretch with 1.6 dB. `runs/model_pn.png` shows the terms against offset at tt.
+The worst point is the code that reaches 2.44 GHz low on its vtune range, where the varactor is steep. With the larger varactors of the widened band plan the varactor term comes within 1 to 3 dB of the tail's, while on the flat part of the curve it is far below. The tail's thermal noise mixed down from twice the carrier is the largest term at every corner (noise factor 5.8 to 6.2 in all), and its AM-to-FM part is small in the model (K_tail of 0.2 to 3.6 MHz/mA). The model's K_tail comes from the varactor's capacitance averaged over the swing alone. `make tailmod` (`runs/tailmod.md`) reads it on transistors at the same points by stepping the tail gate: -3.8 to 9.8 MHz/mA, up to four times the model's. With the transistors' slope the FM term is at most -127.0 dBc/Hz, and the worst total moves from -115.8 to -115.5 dBc/Hz (ff_cold). The limit of -108 dBc/Hz is met with 7.8 dB to spare at the worst corner, and the -114 stretch with 1.8 dB. `runs/model_pn.png` shows the terms against offset at tt.
 
 ## VCO table
 
@@ -112,4 +112,4 @@ The worst point is always the code that reaches 2.44 GHz lowest on its vtune ran
 
 `tests/faults/band_bits_swapped.patch` swaps b1 and b0 where `tamedtank` instantiates `vco`, so code 01 runs the band of code 10. The model's own benches sit on the `vco` level and do not see it, while the transistor run does. With the patch, at tt, the bench printed freq_error_pct = 4.22 against the row's 1 %.
 
-`tests/faults/bank_bit0_grown.patch` draws bank bit 0's MIMs 15.8 um a side instead of 13.97 um, in the sheet and the layout alike so that LVS still matches, and leaves the committed tables and the search's ratios as they were. Run through `signoff sim signoff/tamedtank.toml model --corner CORNER --samples 0` on a patched copy, codes 01 and 11 fell by 1.1 to 1.4 % against the committed tables, and band_failures gave 45 at ff_cold, 25 at ff_hot, 11 at ss_cold, 66 at ss_hot and 0 at tt. A shift of every code by 1 % alike does not fail, since the search measures each code and picks by ratios: the committed tables scaled by 0.99 and by 1.01 gave no failure on `scripts/band_bench.py`. As a sign-off fault (`signoff run signoff/tamedtank.toml --only faults`, which builds the patched copy with `make netlist extract`), it gave band_failures of 0 to 66 over the corners, 4 of 5 corners outside the row, and was caught.
+`tests/faults/bank_bit0_grown.patch` draws bank bit 0's MIMs with bit 1's length (15.79 um instead of 11.14 um), in the sheet and the layout alike so that LVS still matches, and leaves the committed tables and the search's ratios as they were. Run through `signoff sim signoff/tamedtank.toml model --corner CORNER --samples 0` on a patched copy, band_failures gave 21 at ff_cold and 0 at ss_hot and ff_hot (the other two corners were not tried). As a sign-off fault it was caught in the whole sign-off run that the datasheet names. A shift of every code by 1 % alike did not fail on the tables before the band plan was widened (the committed tables scaled by 0.99 and 1.01), since the search measures each code and picks by ratios. It was not tried on the present tables.
