@@ -101,9 +101,11 @@ ratios: setup netlist extract
 	$(PYTHON) scripts/tune_points.py
 	$(PYTHON) scripts/reach_ratios.py
 
-# band search: Icarus testbench on every committed VCO table, then the reset test
+# band search: Icarus testbench on every committed VCO table and drift pair, then the reset test
+DRIFT := temp_m40:temp_85 temp_85:temp_m40 supply_1v62:supply_1v98 supply_1v98:supply_1v62
 logic: setup
-	$(PYTHON) scripts/band_bench.py --reset $(wildcard tests/cases/vco_table_*.txt)
+	$(PYTHON) scripts/band_bench.py --reset $(wildcard tests/cases/vco_table_*.txt) \
+	  $(foreach pair,$(DRIFT),--drift $(foreach end,$(subst :, ,$(pair)),tests/cases/drift_table_$(end).txt))
 
 # band search through the stock OpenROAD flow on sky130hd, into build/flow
 flow:

@@ -105,7 +105,7 @@ for name, value in figures.items():
 # this corner's fresh table, and the band search's own bench on it
 table = os.path.join(RUN, f"vco_table_{CORNER}.txt")
 try:
-    write_table(vco, CORNER, table)
+    write_table(vco, f"{CORNER} ({os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C)", table)
 except MeasureError as error:
     fail(error)
 if not os.path.exists(os.path.join(ROOT, BAND_BENCH)):
@@ -115,8 +115,9 @@ open(os.path.join(RUN, "band_bench.log"), "w").write(search.stdout + search.stde
 if search.returncode != 0:
     fail(f"{BAND_BENCH} failed on {table}, see {os.path.join(RUN, 'band_bench.log')}")
 try:
-    band = read_figures(search.stdout, ["failures", "search_us"])
+    band = read_figures(search.stdout, ["failures", "search_us", "select_us"])
 except MeasureError as error:
     fail(f"{BAND_BENCH}: {error}")
 print(f"band_failures = {band['failures']:.0f}")
 print(f"band_search_us = {band['search_us']:.4g}")
+print(f"band_select_us = {band['select_us']:.4g}")

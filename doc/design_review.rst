@@ -217,7 +217,7 @@ The planted circuit fault band_bits_swapped (the band bits crossed where the top
 Review of the built design
 --------------------------
 
-With every row of the specification met, the built design was read again as a designer reads it at a review, with off-table runs on the extracted core. Cases U1 to U10 came from that reading, V1 to V5 from the review of the plan's later steps, and W1 from tune runs made after it. The band plan and the repairs below are the fourth step. Results are from the sign-off run that the datasheet names unless a command is given.
+With every row of the specification met, the built design was read again as a designer reads it at a review, with off-table runs on the extracted core. Cases U1 to U10 came from that reading, V1 to V5 from the review of the plan's later steps, and W1 from tune runs made after it. The band plan and the repairs below are the fourth step, and the band search with a warm wake the fifth. Results are from the sign-off run that the datasheet names unless a command is given.
 
 .. list-table::
    :header-rows: 1
@@ -231,13 +231,13 @@ With every row of the specification met, the built design was read again as a de
    * - U1
      - A radio waits 18.7 to 27.5 us for a valid band after pd falls, because neighbouring bands overlapped by 10 to 12 MHz at ss_hot on the model's tables (0.9 MHz on transistors), which needed 8 us count windows.
      - the main figure lost at system level
-     - Step 4 widens the overlap (bank bits cut to 0.8 of their step, varactors W 360 um, fixed MIMs 16.56 um) and adds row pick_margin (note on the band overlap). Step 5 carries the warm wake and the shorter search, with rows select_time_us and search_time_us.
-     - Row pick_margin: 14.1 MHz at ss_hot, 26.6 MHz at tt, met. Overlaps are now 31 to 73 MHz over the corners (make ratios). The search still counts 8 us windows, 27.5 us at most (make logic). select_time_us and search_time_us wait for step 5.
+     - Step 4 widens the overlap (bank bits cut to 0.8 of their step, varactors W 360 um, fixed MIMs 16.56 um) and adds row pick_margin (note on the band overlap). Step 5 adds a calibration that stores the eight band edges, so each later wake selects the band from them without counting, and shortens the search at wake to 2 us windows (Band search, Operation).
+     - Row pick_margin: 14.1 MHz at ss_hot, 26.6 MHz at tt, met. Rows select_time_us 0.344 us and search_time_us 9.625 us, both met (bench band_search, every channel on every table). From pd falling with start high, 0.41 us warm and 9.69 us at wake, while the VCO reaches steady amplitude within 0.605 us (row wake).
    * - U2
      - The band search returns invalid codes without err: an unreachable target gets the nearest code, clk stopped inside a window gives wrong codes, missing fdiv edges give wrong codes, and start held across pd leaves a stale done.
      - a band the loop cannot lock, unflagged
-     - Step 5 (robustness cases of the search with a warm wake).
-     - Not run in this step.
+     - pd clears hold, done and err through an asynchronous clear and is released into clk through two flops, and a start that is high when pd falls runs. A window that outruns its clk count ends with err, seen as 10 fdiv cycles without a clk cycle or a counter wrap. A target more than 0.39 % outside every code's reach ends with err and the nearest code. A missing fdiv edge cannot be seen without a clock faster than fdiv, so that case is counted, not fixed.
+     - Bench band_search on the five corner tables: 0 failures over unreachable targets of 2.20 and 2.70 GHz in both modes, 40 searches and 5 calibrations with clk stopped for 0.1 to 80 us inside a window, start held across pd pulses and raised while pd is high. With 1 % of fdiv edges missing, 70 of 945 starts end on a wrong code without err, printed as a listed miss.
    * - U3
      - vocm followed the PMOS while the divider's headroom follows the NMOS: at fs (1.8 V, 27 C) the divider tail kept 62.4 mV over Vdsat at the worst instant, and the osc bench averaged over the cycle.
      - breaks the next stage at a skew no corner covers
@@ -291,13 +291,13 @@ With every row of the specification met, the built design was read again as a de
    * - V2
      - The warm wake's drift budget (temperature and supply about 0.36 %, with hold and count about 0.43 %).
      - the loop cannot lock after a warm wake
-     - Step 5. The pick margin of this step, 14.1 MHz (0.58 %) at the least, is above that budget.
-     - Not run in this step.
+     - The budget is temperature 0.11 %, supply 0.15 % (make model, transistors), vtune hold 0.07 % and rounding and count 0.03 %, 0.36 % in all, held against the pick margin of 14.1 MHz (0.58 %) at ss_hot.
+     - Bench band_search: calibration with the VCO 0.36 % above and below its table and vtune held 20 mV either side, then every channel, on every corner's table, and calibration on tt's tables at -40 C, 85 C, 1.62 V and 1.98 V with selection on the other end of each range (tables from make model in tests/cases): 0 failures.
    * - V3
      - A warm selection cannot end within 1 us if it scales the counts at each start.
      - misses its own row
-     - Step 5 (band edges scaled once at the end of a calibration).
-     - Not run in this step.
+     - The calibration scales each count into its two edges as the count arrives and stores them, so a selection only compares, three clk cycles a code.
+     - Row select_time_us: 0.344 us at most over every channel and table, met.
    * - V4
      - The follower's row would be driven harder than the drawn tank gives.
      - weak follower passes

@@ -6,6 +6,7 @@ module band_search_reset_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic start = 1'b0;
+    logic cal = 1'b0;
     logic pd = 1'b0;
     logic fdiv = 1'b0;
     logic [14:0] target = 15'd18800;
@@ -59,6 +60,23 @@ module band_search_reset_tb;
         pd = 1'b1;
         repeat (4) @(negedge clk) check("pd abort");
         pd = 1'b0;
+
+        // A calibration start, a pd abort, and a start with cal low on an empty store
+        repeat (4) @(negedge clk) check("after pd");
+        @(negedge clk) begin
+            start = 1'b1;
+            cal = 1'b1;
+        end
+        @(negedge clk) start = 1'b0;
+        repeat (120) @(negedge clk) check("calibrating");
+        pd = 1'b1;
+        repeat (4) @(negedge clk) check("pd abort of a calibration");
+        pd = 1'b0;
+        cal = 1'b0;
+        repeat (4) @(negedge clk) check("after pd");
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (60) @(negedge clk) check("searching on an empty store");
 
         if (checks == 0) begin
             $display("ERROR no check made");

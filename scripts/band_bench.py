@@ -16,6 +16,10 @@ DESIGN = ROOT / "rtl/band_search.sv"
 BENCH = ROOT / "rtl/band_search_tb.sv"
 RESET_BENCH = ROOT / "rtl/band_search_reset_tb.sv"
 PARALLEL = 2
+FIGURES = ["checks", "failures", "searches", "search_us", "search_mean_us", "selections", "select_us", "select_mean_us",
+           "calibration_us",
+           "pd_searches", "pd_search_us", "pd_search_mean_us", "pd_selections", "pd_select_us", "pd_select_mean_us",
+           "missing_edge_wrong", "missing_edge_flagged", "missing_edge_cases"]
 
 
 class BenchError(RuntimeError):
@@ -47,36 +51,51 @@ def finish(process, log):
     return output
 
 
-def run_tables(tables, run_dir):
+def bench_table(path, run_dir, name):
+    """The plain form of a checked VCO table, for the bench."""
+    plain = run_dir / f"table_{name}.txt"
+    write_bench_table(read_vco_table(path), plain)
+    return plain
+
+
+def run_jobs(jobs, program, run_dir):
+    """Run the bench once per job, two at a time; returns {name: figures}."""
+    results = {}
+    pending, running = list(jobs), []
+    while pending or running:
+        while pending and len(running) < PARALLEL:
+            name, arguments = pending.pop(0)
+            log = run_dir / f"band_search_{name}.log"
+            process = subprocess.Popen(["vvp", "-n", str(program), *arguments, f"+corner={name}"],
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            running.append((name, process, log))
+        name, process, log = running.pop(0)
+        output = finish(process, log)
+        results[name] = {key: figure(output, key, log) for key in FIGURES}
+        if results[name]["checks"] < 1:
+            raise BenchError(f"{log}: the bench made no check")
+    return results
+
+
+def run_tables(tables, drifts, run_dir):
     # Check every table before any simulation
     jobs = []
     for path in tables:
         corner = Path(path).stem.removeprefix("vco_table_")
-        plain = run_dir / f"table_{corner}.txt"
-        write_bench_table(read_vco_table(path), plain)
-        jobs.append((corner, plain))
+        jobs.append((corner, [f"+table={bench_table(path, run_dir, corner)}"]))
+    for calibration, selection in drifts:
+        name = f"{Path(calibration).stem.removeprefix('drift_table_')}_to_{Path(selection).stem.removeprefix('drift_table_')}"
+        jobs.append((name, [f"+table={bench_table(selection, run_dir, name + '_selection')}",
+                            f"+cal_table={bench_table(calibration, run_dir, name + '_calibration')}"]))
 
     program = run_dir / "band_search_tb.vvp"
     compile_bench([DESIGN, BENCH], program)
-
-    # Two simulations at a time
-    failures, search_us = 0, 0.0
-    pending, running = list(jobs), []
-    while pending or running:
-        while pending and len(running) < PARALLEL:
-            corner, plain = pending.pop(0)
-            log = run_dir / f"band_search_{corner}.log"
-            process = subprocess.Popen(["vvp", "-n", str(program), f"+table={plain}", f"+corner={corner}"],
-                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            running.append((corner, process, log))
-        corner, process, log = running.pop(0)
-        output = finish(process, log)
-        corner_failures = int(figure(output, "failures", log))
-        corner_search_us = figure(output, "search_us", log)
-        failures += corner_failures
-        search_us = max(search_us, corner_search_us)
-        print(f"{corner}: failures {corner_failures}, search {corner_search_us:.3f} us", file=sys.stderr)
-    return failures, search_us
+    results = run_jobs(jobs, program, run_dir)
+    for name, result in results.items():
+        print(f"{name}: failures {result['failures']:.0f}, search {result['search_us']:.3f} us, "
+              f"selection {result['select_us']:.3f} us, missing-edge wrong codes {result['missing_edge_wrong']:.0f} "
+              f"of {result['missing_edge_cases']:.0f}", file=sys.stderr)
+    return results
 
 
 def run_reset(run_dir):
@@ -91,22 +110,52 @@ def run_reset(run_dir):
     return int(figure(output, "unknown_outputs", log))
 
 
+def mean_of(results, key, count_key):
+    """Mean over every run's cases, from each run's own mean and count."""
+    count = sum(result[count_key] for result in results.values())
+    return sum(result[key] * result[count_key] for result in results.values()) / count if count else 0.0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("tables", nargs="+", help="VCO tables, vco_table_CORNER.txt")
+    parser.add_argument("--drift", nargs=2, action="append", default=[], metavar=("CALIBRATION", "SELECTION"),
+                        help="calibrate on one table and select on another (drift_table_NAME.txt)")
     parser.add_argument("--reset", action="store_true", help="run the reset test too")
     args = parser.parse_args()
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/band_bench").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        failures, search_us = run_tables(args.tables, run_dir)
+        results = run_tables(args.tables, args.drift, run_dir)
         unknown = run_reset(run_dir) if args.reset else None
     except (BenchError, MeasureError, OSError) as error:
         sys.exit(f"band_bench: {error}")
 
-    print(f"failures = {failures}")
-    print(f"search_us = {search_us:.3f}")
+    def total(key):
+        return sum(result[key] for result in results.values())
+
+    def largest(key):
+        return max(result[key] for result in results.values())
+
+    print(f"failures = {total('failures'):.0f}")
+    print(f"search_us = {largest('search_us'):.3f}")
+    print(f"search_mean_us = {mean_of(results, 'search_mean_us', 'searches'):.3f}")
+    print(f"select_us = {largest('select_us'):.3f}")
+    print(f"select_mean_us = {mean_of(results, 'select_mean_us', 'selections'):.3f}")
+    print(f"calibration_us = {largest('calibration_us'):.3f}")
+    print(f"pd_search_us = {largest('pd_search_us'):.3f}")
+    print(f"pd_search_mean_us = {mean_of(results, 'pd_search_mean_us', 'pd_searches'):.3f}")
+    print(f"pd_select_us = {largest('pd_select_us'):.3f}")
+    print(f"pd_select_mean_us = {mean_of(results, 'pd_select_mean_us', 'pd_selections'):.3f}")
+    wrong, cases = total("missing_edge_wrong"), total("missing_edge_cases")
+    print(f"missing_edge_wrong = {wrong:.0f}")
+    print(f"missing_edge_flagged = {total('missing_edge_flagged'):.0f}")
+    print(f"missing_edge_cases = {cases:.0f}")
+    if wrong > 0:
+        print(f"listed miss: with 1 % of fdiv edges missing, {wrong:.0f} of {cases:.0f} starts end on a code that "
+              "does not reach the channel, without err; no clock faster than fdiv sees a missing edge "
+              "(doc/band_search.md, Limits)")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
 

@@ -9,6 +9,11 @@ import subprocess
 import sys
 import tomllib
 
+sys.path.insert(0, os.getcwd())
+from measure.common import MeasureError  # noqa: E402
+from measure.reach import pick_code, read_reach_ratios  # noqa: E402
+from measure.vco_table import frequency_khz, read_vco_table  # noqa: E402
+
 MAIN = "build/signoff/tamedtank"
 CORE = "build/signoff/vco_core"
 OUT = "doc/datasheet.md"
@@ -82,6 +87,29 @@ def section(text, heading):
     return match.group(1).strip()
 
 
+def lock_points(corner):
+    """(vtune in V, abs(Kvco) in MHz/V) where the loop settles on the picked code, for every channel."""
+    path = f"tests/cases/vco_table_{corner}.txt"
+    try:
+        table = read_vco_table(path)
+        low, high = read_reach_ratios("rtl/reach_ratios.svh")
+    except MeasureError as error:
+        fail(error)
+    settled = []
+    for channel in range(2380000, 2504001, 2000):
+        held = [frequency_khz(table, code, 900) for code in range(4)]
+        code = pick_code(held, low, high, channel)
+        vtune, freq = table[code]
+        segment = [index for index in range(len(freq) - 1) if freq[index] >= channel >= freq[index + 1]]
+        if not segment:
+            fail(f"{path}: code {code:02b} does not reach {channel} kHz")
+        index = segment[0]
+        slope = (freq[index] - freq[index + 1]) / (vtune[index + 1] - vtune[index])
+        tune = vtune[index] + (freq[index] - channel) / slope
+        settled.append((tune / 1e3, slope))
+    return settled
+
+
 def spec_lines(limits, rows):
     lines = ["| Row | Limit | Result | Worst corner | Status | Source |", "|---|---|---|---|---|---|"]
     for spec in limits:
@@ -117,9 +145,6 @@ core_limits = tomllib.load(open("signoff/vco_core.limits.toml", "rb"))["spec"]
 rows = result_table(MAIN)
 core_rows = result_table(CORE)
 model = read("runs/model.md")
-search = figures_in(os.path.join(MAIN, "spec", "band_search", "*", "*.log"), "search_us")
-if not search:
-    fail("the band_search run printed no search_us")
 
 text = []
 text += ["# tamedtank datasheet", "",
@@ -178,10 +203,39 @@ noise = [line for line in section(model, "Phase-noise budget").splitlines() if n
 text += ["## Error budget", "", "### Frequency", ""] + budget + ["", "### Phase noise (model estimate)", ""] + noise
 text += ["", "From `make model`, recorded in `runs/model.md`.", ""]
 
+band = {name: figures_in(os.path.join(MAIN, "spec", "band_search", "*", "command.log"), name)
+        for name in ("search_us", "search_mean_us", "select_us", "select_mean_us", "pd_search_us", "pd_search_mean_us",
+                     "pd_select_us", "pd_select_mean_us", "calibration_us", "missing_edge_wrong", "missing_edge_cases")}
+missing_figures = [name for name, values in band.items() if len(values) != 1]
+if missing_figures:
+    fail(f"the band_search run printed no single {', '.join(missing_figures)}")
+band = {name: next(iter(values.values())) for name, values in band.items()}
+wake_row = rows.get(next(spec["about"] for spec in limits if spec["name"] == "wake"))
+project = {spec["name"]: rows.get(spec["about"]) for spec in tomllib.load(open("signoff/tamedtank.toml", "rb"))["spec"]}
+for name in ("select_time_us", "search_time_us"):
+    if project.get(name) is None:
+        fail(f"row {name} is not in the sign-off table")
+
+text += ["## Time to a valid band", "",
+         "The radio raises start with pd still high and lets pd fall. After a calibration (a start with cal high, "
+         f"{band['calibration_us']:.0f} us, once at power-on or on request) each wake selects the band from the stored "
+         "edges. With nothing stored, the wake counts the codes instead. The times below come from the logic bench "
+         "(bench band_search in the sign-off run) over every channel from 2.380 to 2.504 GHz on every corner's table, "
+         f"with the VCO running {0.6:.1f} us after pd falls. The VCO itself reaches steady amplitude within "
+         f"{wake_row['worst']} {wake_row['unit']} of pd falling (row wake, worst corner {wake_row['where']}), so after a "
+         "warm wake the radio waits for the oscillator, not for the band.", "",
+         "| Wake | From | Longest (us) | Mean (us) | Row |", "|---|---|---|---|---|",
+         f"| warm, from stored edges | start | {band['select_us']:.3f} | {band['select_mean_us']:.3f} "
+         f"| select_time_us, at most 1 us, {project['select_time_us']['status']} |",
+         f"| warm, from stored edges | pd falling | {band['pd_select_us']:.3f} | {band['pd_select_mean_us']:.3f} | |",
+         f"| search at wake | start | {band['search_us']:.3f} | {band['search_mean_us']:.3f} "
+         f"| search_time_us, at most 12 us, {project['search_time_us']['status']} |",
+         f"| search at wake | pd falling | {band['pd_search_us']:.3f} | {band['pd_search_mean_us']:.3f} | |", "",
+         "A search at wake takes two 2 us windows, or three when it walks from code 01 to code 11. With 1 % of the "
+         f"fdiv edges missing, {band['missing_edge_wrong']:.0f} of {band['missing_edge_cases']:.0f} starts in the bench "
+         "end on a code that does not reach the channel, without err. The logic is described in `doc/band_search.md`.", ""]
+
 text += ["## Band search", "",
-         f"The longest search from start to done over every channel and corner table of the logic bench is "
-         f"{max(search.values()):.2f} us (bench band_search in the sign-off run). Its logic is described in "
-         "`doc/band_search.md`.", "",
          "For every channel from 2.380 to 2.504 GHz in 1 MHz steps, the code that the search's own reach ratios "
          "pick from the transistor frequencies at vtune 0.9 V keeps this much room to the nearer end of its reach "
          "(vtune 0.2 to 1.6 V), least over the channels (bench tune in the sign-off run, extracted core, row "
@@ -194,7 +248,16 @@ for corner in CORNERS:
         fail(f"{log} lacks the pick margin's figures")
     margin, channel, code = (next(iter(picked[name].values())) for name in picked)
     text.append(f"| {corner} | {margin:.1f} | {channel:.3f} | {int(code):02b} |")
-text.append("")
+text += ["", "Once the loop closes on the chosen code, vtune settles where that code gives the channel, and the loop "
+         "gain follows the Kvco there. Over every channel from 2.380 to 2.504 GHz in 2 MHz steps, on the model's "
+         "table of each corner (`tests/cases`, written by `make model`) with the code that the search picks from it:", "",
+         "| Corner | vtune at lock (V) | abs(Kvco) at lock (MHz/V) |", "|---|---|---|"]
+for corner in CORNERS:
+    settled = lock_points(corner)
+    tunes = [tune for tune, _ in settled]
+    slopes = [slope for _, slope in settled]
+    text.append(f"| {corner} | {min(tunes):.2f} to {max(tunes):.2f} | {min(slopes):.0f} to {max(slopes):.0f} |")
+text += ["", "Frequency falls as vtune rises, so Kvco itself is negative.", ""]
 
 dip = read("runs/dip.md")
 text += ["## Operating notes", "",

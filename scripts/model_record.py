@@ -35,6 +35,7 @@ RUNS.update({
     "temp_m40": ("tt", None, -40),
     "temp_85": ("tt", None, 85),
 })
+DRIFT_RUNS = ["temp_m40", "temp_85", "supply_1v62", "supply_1v98"]
 FIGURES = ["model_freq_ghz", "transistor_freq_ghz", "freq_error_pct", "model_amplitude_v", "model_swing_mvpp",
            "transistor_swing_mvpp", "kvco_mhz_per_v", "pn_code", "pn_vtune_v", "pn_kvco_mhz_per_v", "ktail_mhz_per_ma", "tank_q", "tank_rp_ohm", "itail_ma",
            "pair_gamma", "noise_factor", "pn_tank_dbc", "pn_pair_dbc", "pn_tail_dbc", "pn_varactor_dbc",
@@ -106,6 +107,12 @@ for corner in CORNERS:
     for code, (tunes, freqs) in table.items():
         picked = [freqs[list(tunes).index(mv)] / 1e3 for mv in (200, 900, 1600)]
         print(f"  {corner:8s} code {code:02b}: " + "  ".join(f"{value:8.1f}" for value in picked))
+
+# tt's tables at the error budget's temperature and supply points, for the band search's drift cases
+for name in DRIFT_RUNS:
+    source = os.path.join(run_folder(name), "vco_table_tt.txt")
+    read_vco_table(source)
+    shutil.copyfile(source, f"tests/cases/drift_table_{name}.txt")
 
 # phase noise against offset at tt, by term
 folder = run_folder("tt")

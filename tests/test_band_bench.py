@@ -45,3 +45,19 @@ def test_garbled_table_fails(tmp_path):
     result = run(tmp_path, good, bad)
     assert result.returncode != 0
     assert "three integers" in result.stderr
+
+
+def test_mean_is_weighted_by_each_run_count():
+    results = {"tt": {"search_mean_us": 7.0, "searches": 3}, "ss_hot": {"search_mean_us": 9.0, "searches": 1}}
+    assert band_bench.mean_of(results, "search_mean_us", "searches") == pytest.approx(7.5)
+    assert band_bench.mean_of({"tt": {"search_mean_us": 0.0, "searches": 0}}, "search_mean_us", "searches") == 0
+
+
+def test_missing_drift_table_fails(tmp_path):
+    good = ROOT / "tests/cases/vco_table_tt.txt"
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/band_bench.py"), str(good),
+                             "--drift", str(good), str(tmp_path / "drift_table_temp_85.txt")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
