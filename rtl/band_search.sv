@@ -70,7 +70,8 @@ module band_search #(
         if (!rst_n) {reset_clk_n, reset_meta} <= 2'b00;
         else        {reset_clk_n, reset_meta} <= {reset_meta, 1'b1};
 
-    // pd release, clk domain: pd clears the sequencer at once, and its fall is synchronised
+    // pd release, clk domain
+    // hold, done and err are gated by awake_n, so they fall with pd even when clk is still.
     logic awake_meta, awake_n;
     logic active_n;
     assign active_n = rst_n & ~pd;
@@ -93,13 +94,15 @@ module band_search #(
 
     // Window enable into fdiv, counter, and the overrun flag
     // overrun rises when GAP_LIMIT fdiv cycles pass without a clk cycle (about 5 is usual) or the counter
-    // wraps, either of which means the window lasted longer than its clk count.
+    // wraps, either of which means the window lasted longer than its clk count. The wrap is seen as the top
+    // bit falling, one cycle late, because an all-ones compare in front of the counter misses 200 MHz.
     logic window;
     logic window_meta, window_fdiv, counting;
     logic toggle_meta, toggle_fdiv, toggle_last;
     logic [GAP_WIDTH-1:0] gap;
     logic overrun;
     logic [COUNT_WIDTH-1:0] count_fdiv;
+    logic count_top;
 
     always_ff @(posedge fdiv or negedge reset_fdiv_n)
         if (!reset_fdiv_n) begin
@@ -111,6 +114,7 @@ module band_search #(
             toggle_fdiv <= 1'b0;
             toggle_last <= 1'b0;
             gap         <= '0;
+            count_top   <= 1'b0;
             overrun     <= 1'b0;
         end else begin
             window_meta <= window;
@@ -123,10 +127,12 @@ module band_search #(
                 gap <= gap + 1'b1;
             if (window_fdiv && !counting) begin
                 count_fdiv <= 1;
+                count_top  <= 1'b0;
                 overrun    <= 1'b0;
             end else if (window_fdiv) begin
                 count_fdiv <= count_fdiv + 1'b1;
-                if (count_fdiv == '1 || gap == GAP_WIDTH'(GAP_LIMIT))
+                count_top  <= count_fdiv[COUNT_WIDTH-1];
+                if ((count_top && !count_fdiv[COUNT_WIDTH-1]) || gap == GAP_WIDTH'(GAP_LIMIT))
                     overrun <= 1'b1;
             end
         end
@@ -137,6 +143,12 @@ module band_search #(
     always_ff @(posedge clk or negedge reset_clk_n)
         if (!reset_clk_n) {counting_clk, counting_meta} <= 2'b00;
         else              {counting_clk, counting_meta} <= {counting_meta, counting};
+
+    // Outputs
+    logic hold_flag, done_flag, err_flag;
+    assign hold = hold_flag & awake_n;
+    assign done = done_flag & awake_n;
+    assign err  = err_flag & awake_n;
 
     // Stored band edges, kept through pd and cleared by reset
     logic stored;
@@ -205,8 +217,8 @@ module band_search #(
             end
         end
 
-    always_ff @(posedge clk or negedge awake_n)
-        if (!awake_n) begin
+    always_ff @(posedge clk or negedge reset_clk_n)
+        if (!reset_clk_n) begin
             state         <= IDLE;
             start_last    <= 1'b0;
             timer         <= '0;
@@ -232,9 +244,19 @@ module band_search #(
             high_margin   <= '0;
             margin        <= '0;
             band          <= FIRST_CODE;
-            hold          <= 1'b0;
-            done          <= 1'b0;
-            err           <= 1'b0;
+            hold_flag     <= 1'b0;
+            done_flag     <= 1'b0;
+            err_flag      <= 1'b0;
+        end else if (!awake_n) begin
+            // pd aborts a run but keeps band, so that the VCO wakes on the code it had
+            state       <= IDLE;
+            start_last  <= 1'b0;
+            window      <= 1'b0;
+            calibrating <= 1'b0;
+            warm        <= 1'b0;
+            hold_flag   <= 1'b0;
+            done_flag   <= 1'b0;
+            err_flag    <= 1'b0;
         end else begin
             start_last <= start;
 
@@ -245,9 +267,9 @@ module band_search #(
                         calibrating <= cal;
                         warm        <= !cal && stored;
                         first       <= 1'b1;
-                        hold        <= 1'b1;
-                        done        <= 1'b0;
-                        err         <= 1'b0;
+                        hold_flag   <= 1'b1;
+                        done_flag   <= 1'b0;
+                        err_flag    <= 1'b0;
                         if (!cal && stored) begin
                             band  <= FIRST_CODE;
                             state <= LOOKUP;
@@ -281,10 +303,10 @@ module band_search #(
                 // No fdiv edge in the window, or fdiv stopped inside it
                 DRAINING:
                     if (!seen_counting || (counting_clk && timer == 0)) begin
-                        state <= IDLE;
-                        hold  <= 1'b0;
-                        done  <= 1'b1;
-                        err   <= 1'b1;
+                        state     <= IDLE;
+                        hold_flag <= 1'b0;
+                        done_flag <= 1'b1;
+                        err_flag  <= 1'b1;
                     end else if (!counting_clk) begin
                         multiplicand    <= scaled_count;
                         overran         <= overrun;
@@ -299,7 +321,8 @@ module band_search #(
                         timer <= timer - 1'b1;
 
                 // Count times both ratios, one ratio bit a cycle
-                // overrun is copied into clk before it is used, so that it drives one flop across the crossing.
+                // overrun was copied with the count and is judged here, so that it drives one flop across the
+                // crossing.
                 SCALING: begin
                     if (low_ratio_left[0])
                         low_product <= low_product + multiplicand;
@@ -310,10 +333,10 @@ module band_search #(
                     high_ratio_left <= high_ratio_left >> 1;
                     step            <= step - 1'b1;
                     if (step == 0 && overran) begin
-                        state <= IDLE;
-                        hold  <= 1'b0;
-                        done  <= 1'b1;
-                        err   <= 1'b1;
+                        state     <= IDLE;
+                        hold_flag <= 1'b0;
+                        done_flag <= 1'b1;
+                        err_flag  <= 1'b1;
                     end else if (step == 0)
                         state <= STORING;
                 end
@@ -364,11 +387,11 @@ module band_search #(
                     end else begin
                         // The chosen code, with err if the target lies outside its reach by more than the
                         // count, hold and drift can move it
-                        band  <= (first || better) ? band : best_code;
-                        err   <= ((first || better) ? margin : best_margin) < -outside_limit;
-                        state <= IDLE;
-                        hold  <= 1'b0;
-                        done  <= 1'b1;
+                        band      <= (first || better) ? band : best_code;
+                        err_flag  <= ((first || better) ? margin : best_margin) < -outside_limit;
+                        state     <= IDLE;
+                        hold_flag <= 1'b0;
+                        done_flag <= 1'b1;
                     end
                 end
 

@@ -10,6 +10,7 @@ module band_search_tb;
     localparam real SLOWEST_WAKE_NS = 1100.0;
     localparam real DRIFT = 0.0036;          // frequency drift between calibration and selection
     localparam real RESET_OFFSET = 0.03;     // a calibration far from the VCO, for the reset case
+    localparam real WRAP_SCALE = 1.8;        // fdiv fast enough to wrap the counter, too slow to trip the clk check
     localparam int MISSING_PER_MILLE = 10;   // fdiv edges left out in the missing-edge case
     localparam int CLOCK_STOPS = 40;         // wake searches with clk stopped inside a window
     localparam int CAL_CLOCK_STOPS = 5;      // calibrations with clk stopped inside a window
@@ -369,6 +370,8 @@ module band_search_tb;
 
     task automatic corner_cases();
         bit finished;
+        logic [1:0] kept;
+        real kept_channel_khz[2] = '{2380000.0, 2504000.0};
         real stop_ns;
         int window_index, offset_cycles;
         int stop_seed = 7;
@@ -511,12 +514,24 @@ module band_search_tb;
             select(2200000.0, "selection, target 2.20 GHz");
             select(2700000.0, "selection, target 2.70 GHz");
 
-            // pd keeps the stored edges
-            pd = 1'b1;
-            #(2000.0);
-            pd = 1'b0;
-            repeat (4) @(negedge clk);
-            select(2450000.0, "selection after pd");
+            // pd clears done with clk still, and keeps band and the stored edges
+            foreach (kept_channel_khz[index]) begin
+                select(kept_channel_khz[index], "selection before pd");
+                kept = band;
+                clk_run = 1'b0;
+                pd = 1'b1;
+                #(1.0);
+                checks++;
+                if (done !== 1'b0 || hold !== 1'b0) fail("pd with clk still: done or hold not cleared at once");
+                #(2000.0);
+                clk_run = 1'b1;
+                repeat (4) @(negedge clk);
+                if (band !== kept) fail("pd: band not kept");
+                pd = 1'b0;
+                repeat (4) @(negedge clk);
+                if (band !== kept) fail("pd: band not kept after pd fell");
+                select(kept_channel_khz[index], "selection after pd");
+            end
         end
 
         // Drift between calibration and selection, with 20 mV of hold error either side
@@ -549,6 +564,18 @@ module band_search_tb;
         #(1000.0);
         pd = 1'b0;
         search(2400000.0, 900.0, 0.0, 0.0, "search after a calibration cut short by pd");
+
+        // fdiv so fast that the counter wraps within a calibration window, while clk runs on
+        hold_mv = 900.0;
+        freq_scale = WRAP_SCALE;
+        wake_vco(0.0, 0.0);
+        target = target_for(2440000.0);
+        pulse_start(1'b1);
+        wait_done("calibration, counter wrap", 1'b1, finished);
+        checks++;
+        if (finished && err !== 1'b1) fail("calibration, counter wrap: no err");
+        freq_scale = 1.0;
+        search(2420000.0, 900.0, 0.0, 0.0, "search after a calibration whose counter wrapped");
 
         // Reset clears the stored edges: after a calibration far off the VCO, every start searches at wake
         calibrate(900.0, 1.0 + RESET_OFFSET, 0, 2480000.0, "calibration before reset", finished);

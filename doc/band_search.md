@@ -16,7 +16,7 @@ The RTL is `rtl/band_search.sv`. The reach ratios are Q2.14 constants in `rtl/re
 | rst_n | input | 1 | reset, active low, asserted asynchronously and released through a two-flop synchroniser in each clock domain; clears the stored edges |
 | start | input | 1 | a rising edge starts a calibration, a selection or a search; a start that is high when pd falls counts as a rising edge; ignored while a run is in progress |
 | cal | input | 1 | read with start; high calibrates |
-| pd | input | 1 | VCO power-down; high clears hold, done and err at once and aborts a run, and its fall reaches the logic through two clk flops; the stored edges are kept |
+| pd | input | 1 | VCO power-down; high clears hold, done and err at once and aborts a run, and its fall reaches the logic through two clk flops; band and the stored edges are kept |
 | fdiv | input | 1 | VCO divided by 16 |
 | target | input | 15 | wanted count over 32 us (1024 clk cycles), round(f / 16 x 32 us); 4880 for 2.440 GHz |
 | band | output | 2 | band code b1 b0; the code being counted during a run, the chosen code after done |
@@ -30,7 +30,7 @@ A result ends with err in these cases:
 |---|---|---|
 | No fdiv edge in a window | the counting flag never rises | not valid |
 | fdiv stops inside a window | the counting flag never falls, 16 clk cycles after the window | not valid |
-| The window outruns its clk count | 10 fdiv cycles pass with no clk cycle (5 is usual), or the counter wraps | not valid |
+| The window outruns its clk count | 10 fdiv cycles pass with no clk cycle (5 is usual), or the counter's top bit falls | not valid |
 | No code reaches the target | the best score lies more than 0.39 % (1/256) of the target outside the code's reach | the nearest code |
 
 The 0.39 % allowance keeps a channel near the ends of the coverage from raising err on a count that drift or hold error has moved. The reach that the ratios give for code 00 ends 0.9 to 2.4 % below its real top on the model's tables, so a target above about 2.52 GHz can raise err at ss_hot and ff_cold although code 00 reaches it. No channel from 2.380 to 2.504 GHz raises it.
@@ -47,7 +47,7 @@ The counter runs on fdiv. The window enable crosses into the fdiv domain through
 
 To see clk stop, a flag that turns over on every clk cycle crosses into fdiv through two flops. The fdiv side counts its own cycles since the flag last changed, and inside a window it raises `overrun` when that count reaches 10. A clk that stops for 45 ns or more is therefore seen at every frequency of the bands. Without this, a clk stopped inside a window lets the count grow for as long as it is stopped, and the walk picks a wrong code.
 
-pd drives the asynchronous clear of a two-flop synchroniser in the clk domain, whose output clears the sequencer. So hold, done and err fall as pd rises, whether clk runs or not, and the sequencer starts again two clk cycles after pd falls. The edge detector of start is cleared with it, which makes a start that is high when pd falls count as a new one.
+pd drives the asynchronous clear of a two-flop synchroniser in the clk domain. Its output gates hold, done and err, so they fall as pd rises whether clk runs or not, and it holds the sequencer idle until two clk cycles after pd falls. band keeps its code through pd, so the VCO wakes on the code it had, and a warm wake that picks the same code does not switch the bank. The edge detector of start is cleared while pd is high, which makes a start that is high when pd falls count as a new one.
 
 ## Timing
 
@@ -108,13 +108,14 @@ The testbench offsets the counted frequency by 0.36 % either way with 20 mV of h
 | Search at wake, every channel from 2.380 to 2.504 GHz in 2 MHz steps, vtune held at 0.88 and 0.92 V, fdiv starting at 0, 1/3 and 2/3 of its period | done without err, hold high until done, the code reaches the channel within vtune 0.2 to 1.6 V at that corner, and the start took longer than 1 us |
 | VCO running only 1.1 us after the start; start 20 us after the VCO settled | the same |
 | Targets of 2.20 and 2.70 GHz, out of every band, searched and selected | done and err with the nearest code |
-| fdiv absent; fdiv stopping inside the first window; fdiv absent in a calibration | done and err, then a search at wake on the next start |
+| fdiv absent; fdiv stopping inside the first window; fdiv absent in a calibration; fdiv fast enough (the VCO at 1.8 times its table) to wrap the counter in a calibration window | done and err, then a search at wake on the next start |
 | Start pulse while pd is high | ignored, also after pd falls |
 | pd pulse inside the first window | hold, done and err low within 1 ns, then a correct search |
 | Start held high across a pd pulse inside a search, and across one after done | done cleared within 1 ns, then a new correct search |
 | Start raised while pd is high, every channel, before and after a calibration, VCO running 0.6 us after pd falls | a correct search or selection, timed from pd falling |
 | clk stopped for 0.1 to 80 us (log-uniform, fixed seed) inside the first or second window, 40 searches, and inside a calibration window, 5 calibrations | done and err; after each calibration, the next start searches at wake |
-| Calibration, then every channel and a pd pulse | the calibration's own pick and every selection correct |
+| Calibration, then every channel | the calibration's own pick and every selection correct |
+| pd pulse with clk stopped, after a selection for 2.380 and for 2.504 GHz | done and hold low within 1 ns, band unchanged through pd, then a correct selection |
 | Calibration with the VCO 0.36 % above and below its table, vtune held at 0.88 and 0.92 V, then every channel on the table | every selection correct |
 | Calibration 3 % off the table, then reset, then every channel | each start searches at wake and is correct |
 | Drift pairs: calibration on tt's table at -40 C and selection on its table at 85 C, the reverse, and 1.62 against 1.98 V both ways, vtune held at 0.88 and 0.92 V | every selection correct |
