@@ -1,6 +1,6 @@
 # Band search with a warm wake
 
-Three failures came up while the calibration, the stored edges and the flags were added.
+Four failures came up while the calibration, the stored edges and the flags were added.
 
 ## err at the ends of the coverage
 
@@ -12,6 +12,10 @@ The first flow run of the larger logic missed the 4 ns bound of the fdiv-to-clk 
 
 ## Saturating counter again
 
-With the crossing fixed, setup at the slow corner missed by 0.20 ns on the fdiv counter. The counter had been made to saturate at all ones to catch overflow, which put the all-ones compare in front of every bit's enable, as in the first flow runs of the band search (note on the band search in the stock flow). It wraps again, and the all-ones compare only sets overrun, beside the increment.
+With the crossing fixed, setup at the slow corner missed by 0.20 ns on the fdiv counter. The counter had been made to saturate at all ones to catch overflow, which put the all-ones compare in front of every bit's enable, as in the first flow runs of the band search (note on the band search in the stock flow). It wrapped again, with the all-ones compare setting overrun beside the increment, and the flow then gave setup slack 0.312 ns and hold slack 0.081 ns.
 
-The run after both fixes (`python3 scripts/band_flow.py`) gives setup slack 0.312 ns and hold slack 0.081 ns over both corners, no routing violation, and no unknown output in the reset test on the routed netlist. The cells take 28,257 um^2, 50 % of the core, against 39 % before.
+## The all-ones compare on the carry chain
+
+After pd was made to gate hold, done and err instead of clearing the sequencer, the next flow run missed setup by 0.15 ns, now on overrun's input. Synthesis had built the all-ones compare from the incrementer's own carry chain, so it was as slow as the increment. A wrap is now seen one fdiv cycle late, as the counter's top bit falling, which needs two flops and no chain. The bench checks it with a calibration whose fdiv runs 1.8 times too fast, which wraps the counter while clk still runs.
+
+The run after these fixes (`python3 scripts/band_flow.py`) gives setup slack 0.095 ns and hold slack 0.024 ns over both corners, no routing violation, and no unknown output in the reset test on the routed netlist. The setup path is the counter's increment at 200 MHz, as before. The cells take 28,183 um^2, 50 % of the core, against 39 % before.
