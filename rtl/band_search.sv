@@ -169,6 +169,7 @@ module band_search #(
     logic [3:0] step;
     logic [EDGE_WIDTH-1:0] low_edge, high_edge;
     logic [TARGET_WIDTH-1:0] target_held;
+    logic [1:0] code;
     logic first;
     logic toward_high;
     logic [1:0] best_code;
@@ -187,10 +188,10 @@ module band_search #(
     logic limited_high, better, has_next, walk_on;
     assign limited_high = high_margin < low_margin;
     assign better = margin > best_margin;
-    assign has_next = toward_high ? band != 2'd0 : band != 2'd3;
+    assign has_next = toward_high ? code != 2'd0 : code != 2'd3;
     // Walk on while the score improves and the nearer edge is on the side we walk to
     assign walk_on = (first || (better && limited_high == toward_high))
-                     && (first ? (limited_high ? band != 2'd0 : band != 2'd3) : has_next);
+                     && (first ? (limited_high ? code != 2'd0 : code != 2'd3) : has_next);
 
     // A wake window's count is scaled to a calibration window's by the shift
     logic [PRODUCT_WIDTH-1:0] scaled_count;
@@ -200,9 +201,9 @@ module band_search #(
     always_ff @(posedge clk or negedge reset_clk_n)
         if (!reset_clk_n) begin
             stored <= 1'b0;
-            for (int code = 0; code < 4; code++) begin
-                store_low[code]  <= '0;
-                store_high[code] <= '0;
+            for (int index = 0; index < 4; index++) begin
+                store_low[index]  <= '0;
+                store_high[index] <= '0;
             end
         end else if (awake_n) begin
             // A calibration clears the store when it starts and fills it as it goes, so one that pd or
@@ -210,9 +211,9 @@ module band_search #(
             if (state == IDLE && start && !start_last && cal)
                 stored <= 1'b0;
             if (state == STORING && calibrating) begin
-                store_low[band]  <= STORE_WIDTH'(low_product[RATIO_FRAC +: EDGE_WIDTH]);
-                store_high[band] <= STORE_WIDTH'(high_product[RATIO_FRAC +: EDGE_WIDTH]);
-                if (band == 2'd3)
+                store_low[code]  <= STORE_WIDTH'(low_product[RATIO_FRAC +: EDGE_WIDTH]);
+                store_high[code] <= STORE_WIDTH'(high_product[RATIO_FRAC +: EDGE_WIDTH]);
+                if (code == 2'd3)
                     stored <= 1'b1;
             end
         end
@@ -243,6 +244,7 @@ module band_search #(
             low_margin    <= '0;
             high_margin   <= '0;
             margin        <= '0;
+            code          <= FIRST_CODE;
             band          <= FIRST_CODE;
             hold_flag     <= 1'b0;
             done_flag     <= 1'b0;
@@ -271,9 +273,10 @@ module band_search #(
                         done_flag   <= 1'b0;
                         err_flag    <= 1'b0;
                         if (!cal && stored) begin
-                            band  <= FIRST_CODE;
+                            code  <= FIRST_CODE;
                             state <= LOOKUP;
                         end else begin
+                            code  <= cal ? 2'd0 : FIRST_CODE;
                             band  <= cal ? 2'd0 : FIRST_CODE;
                             timer <= TIMER_WIDTH'(DELAY - 1);
                             state <= WAKE;
@@ -310,8 +313,8 @@ module band_search #(
                     end else if (!counting_clk) begin
                         multiplicand    <= scaled_count;
                         overran         <= overrun;
-                        low_ratio_left  <= ratio_low(band);
-                        high_ratio_left <= ratio_high(band);
+                        low_ratio_left  <= ratio_low(code);
+                        high_ratio_left <= ratio_high(code);
                         // half a unit, so that the edges are rounded
                         low_product     <= PRODUCT_WIDTH'(1) << (RATIO_FRAC - 1);
                         high_product    <= PRODUCT_WIDTH'(1) << (RATIO_FRAC - 1);
@@ -347,20 +350,21 @@ module band_search #(
                     high_edge <= high_product[RATIO_FRAC +: EDGE_WIDTH];
                     if (!calibrating)
                         state <= SCORING;
-                    else if (band != 2'd3) begin
-                        band  <= band + 1'b1;
+                    else if (code != 2'd3) begin
+                        code  <= code + 1'b1;
+                        band  <= code + 1'b1;
                         timer <= TIMER_WIDTH'(SETTLE - 1);
                         state <= SETTLING;
                     end else begin
-                        band  <= FIRST_CODE;
+                        code  <= FIRST_CODE;
                         warm  <= 1'b1;
                         state <= LOOKUP;
                     end
                 end
 
                 LOOKUP: begin
-                    low_edge  <= EDGE_WIDTH'(store_low[band]);
-                    high_edge <= EDGE_WIDTH'(store_high[band]);
+                    low_edge  <= EDGE_WIDTH'(store_low[code]);
+                    high_edge <= EDGE_WIDTH'(store_high[code]);
                     state     <= SCORING;
                 end
 
@@ -373,12 +377,14 @@ module band_search #(
 
                 DECIDING: begin
                     if (first || better) begin
-                        best_code   <= band;
+                        best_code   <= code;
                         best_margin <= margin;
                     end
 
                     if (walk_on) begin
-                        band        <= limited_high ? band - 1'b1 : band + 1'b1;
+                        code        <= limited_high ? code - 1'b1 : code + 1'b1;
+                        if (!warm)
+                            band <= limited_high ? code - 1'b1 : code + 1'b1;
                         toward_high <= limited_high;
                         first       <= 1'b0;
                         timer       <= TIMER_WIDTH'(SETTLE - 1);
@@ -387,7 +393,8 @@ module band_search #(
                     end else begin
                         // The chosen code, with err if the target lies outside its reach by more than the
                         // count, hold and drift can move it
-                        band      <= (first || better) ? band : best_code;
+                        code      <= (first || better) ? code : best_code;
+                        band      <= (first || better) ? code : best_code;
                         err_flag  <= ((first || better) ? margin : best_margin) < -outside_limit;
                         state     <= IDLE;
                         hold_flag <= 1'b0;

@@ -104,6 +104,13 @@ module band_search_tb;
         end
     end
 
+    // A warm selection must leave band alone until done
+    bit selecting = 1'b0;
+    logic [1:0] band_before;
+    int band_moves = 0;
+    always @(negedge clk)
+        if (selecting && done !== 1'b1 && band !== band_before) band_moves++;
+
     // Results
     int failures = 0;
     int checks = 0;
@@ -281,8 +288,11 @@ module band_search_tb;
         target = target_for(channel_khz);
         @(negedge clk);
         started = $realtime;
+        band_before = band;
+        selecting = 1'b1;
         pulse_start(1'b0);
         wait_done(label, 1'b0, finished);
+        selecting = 1'b0;
         if (!finished) return;
         taken_us = ($realtime - started) / 1.0e3;
         if (counting_missing) begin
@@ -308,9 +318,12 @@ module band_search_tb;
         #(500.0);
         @(negedge clk) pd = 1'b0;
         released = $realtime;
+        band_before = band;
+        selecting = warm_expected;
         wake_vco(VCO_WAKE_NS - CLK_PERIOD_NS, 0.5);
         await_hold(label);
         wait_done(label, 1'b0, finished);
+        selecting = 1'b0;
         @(negedge clk) start = 1'b0;
         if (!finished) return;
         taken_us = ($realtime - released) / 1.0e3;
@@ -634,6 +647,7 @@ module band_search_tb;
         if (drift_only) drift_cases();
         else corner_cases();
 
+        if (band_moves > 0) fail($sformatf("band moved %0d times during warm selections", band_moves));
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("searches = %0d", searches);

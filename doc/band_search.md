@@ -19,7 +19,7 @@ The RTL is `rtl/band_search.sv`. The reach ratios are Q2.14 constants in `rtl/re
 | pd | input | 1 | VCO power-down; high clears hold, done and err at once and aborts a run, and its fall reaches the logic through two clk flops; band and the stored edges are kept |
 | fdiv | input | 1 | VCO divided by 16 |
 | target | input | 15 | wanted count over 32 us (1024 clk cycles), round(f / 16 x 32 us); 4880 for 2.440 GHz |
-| band | output | 2 | band code b1 b0; the code being counted during a run, the chosen code after done |
+| band | output | 2 | band code b1 b0; the code being counted during a calibration or a search, the chosen code after done; a selection changes it only at done, and pd keeps it |
 | hold | output | 1 | high from the start until done or pd |
 | done | output | 1 | the run has ended; stays high until the next start or pd |
 | err | output | 1 | with done, the result cannot be used (next table) |
@@ -39,7 +39,7 @@ The 0.39 % allowance keeps a channel near the ends of the coverage from raising 
 
 A calibration waits 40 clk cycles for the VCO to wake, then counts codes 00, 01, 10 and 11 in turn over 1024 clk cycles each, with 4 cycles of settling after each band change. Each count is multiplied by its two ratios at once, one ratio bit a cycle, and the two edges are stored as soon as they are known. After the last code the calibration selects for its own target from the fresh edges and raises done. It clears the store when it starts and marks it valid only after code 11, so a calibration cut short by pd or err leaves nothing valid, and the next start searches at wake.
 
-A search at wake counts code 01 over 64 clk cycles, scales the count by 16 to the 32 us target units and by the ratios, scores it, and moves to the next code as the walk decides. A selection takes the same steps with the stored edges in place of the counts.
+A search at wake counts code 01 over 64 clk cycles, scales the count by 16 to the 32 us target units and by the ratios, scores it, and moves to the next code as the walk decides. A selection takes the same steps with the stored edges in place of the counts. It walks on an internal code and leaves `band` alone until done, so that the bank of a waking VCO switches at most once.
 
 ## Clock crossings
 
@@ -114,7 +114,7 @@ The testbench offsets the counted frequency by 0.36 % either way with 20 mV of h
 | Start held high across a pd pulse inside a search, and across one after done | done cleared within 1 ns, then a new correct search |
 | Start raised while pd is high, every channel, before and after a calibration, VCO running 0.6 us after pd falls | a correct search or selection, timed from pd falling |
 | clk stopped for 0.1 to 80 us (log-uniform, fixed seed) inside the first or second window, 40 searches, and inside a calibration window, 5 calibrations | done and err; after each calibration, the next start searches at wake |
-| Calibration, then every channel | the calibration's own pick and every selection correct |
+| Calibration, then every channel | the calibration's own pick and every selection correct, and band unchanged until done in every selection |
 | pd pulse with clk stopped, after a selection for 2.380 and for 2.504 GHz | done and hold low within 1 ns, band unchanged through pd, then a correct selection |
 | Calibration with the VCO 0.36 % above and below its table, vtune held at 0.88 and 0.92 V, then every channel on the table | every selection correct |
 | Calibration 3 % off the table, then reset, then every channel | each start searches at wake and is correct |

@@ -18,4 +18,4 @@ With the crossing fixed, setup at the slow corner missed by 0.20 ns on the fdiv 
 
 After pd was made to gate hold, done and err instead of clearing the sequencer, the next flow run missed setup by 0.15 ns, now on overrun's input. Synthesis had built the all-ones compare from the incrementer's own carry chain, so it was as slow as the increment. A wrap is now seen one fdiv cycle late, as the counter's top bit falling, which needs two flops and no chain. The bench checks it with a calibration whose fdiv runs 1.8 times too fast, which wraps the counter while clk still runs.
 
-The run after these fixes (`python3 scripts/band_flow.py`) gives setup slack 0.095 ns and hold slack 0.024 ns over both corners, no routing violation, and no unknown output in the reset test on the routed netlist. The setup path is the counter's increment at 200 MHz, as before. The cells take 28,183 um^2, 50 % of the core, against 39 % before.
+The last standalone run (`python3 scripts/band_flow.py`), with band also kept still during a selection, gives setup slack 0.268 ns and hold slack 0.054 ns over both corners, no routing violation, and no unknown output in the reset test on the routed netlist. The setup path is the counter's increment at 200 MHz, as before. The cells take 28,537 um^2, 50 % of the core, against 39 % before.
