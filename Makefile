@@ -119,6 +119,8 @@ pytest: setup
 signoff: setup netlist extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Pending:"; cat signoff/pending
+	@echo "Listed misses of the band-search bench:"; \
+	  grep -h '^listed miss' build/signoff/tamedtank/spec/band_search/*/command.log || echo "none"
 
 # the core alone, then every bench of the main configuration on its extraction
 pex: setup netlist extract

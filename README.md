@@ -45,9 +45,9 @@ Every figure below comes from one `signoff run signoff/tamedtank.toml` of this r
 | Tuning coverage of the core alone (`signoff/vco_core.toml`) | 0 MHz uncovered | 0 MHz | every corner | extracted core |
 | Phase noise at 1 MHz from 2.44 GHz (stretch -114) | at most -108 dBc/Hz | -115.8 dBc/Hz | ff_cold | model estimate |
 | Model against transistors, band 01, vtune 0.9 V | at most 1 % | 0.79 % | ss_cold | model against extracted core |
-| Band-search testbench failures | 0 | 0 | no corner, five VCO tables | logic in Icarus |
+| Band-search testbench failures | 0 | 0 | no corner, five VCO tables and four drift pairs | logic in Icarus |
 | Band-search outputs unknown after reset | 0 | 0 | no corner | logic in Icarus |
-| Band-search worst slack, slow and fast, 5 % derate | at least 0 ns | 0.033 ns | no corner | OpenROAD flow, sky130hd |
+| Band-search worst slack, slow and fast, 5 % derate | at least 0 ns | 0.054 ns | no corner | OpenROAD flow, sky130hd |
 | Band-search routing violations | 0 | 0 | no corner | OpenROAD flow, sky130hd |
 
 The project adds rows of its own from the design review, in the same run:
@@ -69,9 +69,11 @@ The project adds rows of its own from the design review, in the same run:
 | Tail overshoot after a pd pulse during a wake | at most 5 % | 0.47 % | ff_hot |
 | Tail settled after power-on ramps | at most 2 us | 0.62 us | ss_cold |
 | Wake-up in 10 mismatch samples | at most 2 us | 0.70 us | ss_cold |
-| Band-search failures on the model's fresh table of each corner | 0 | 0 | every corner |
+| Band-search failures on the model's fresh table of each corner, both modes | 0 | 0 | every corner |
+| Band search, start to done in a warm wake (selection from stored edges), longest | at most 1 us | 0.344 us | no corner, every table |
+| Band search, start to done in a search at wake, longest | at most 12 us | 9.625 us | no corner, every table |
 
-Wake-up splits into 0.28 to 0.60 us of tail settling and 6.5 to 8.9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 11 to 379 uV when the window releases. Everything that is not met or not built is listed, with its reason, in `signoff/pending`. CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core, run outside CI (`make pex-rc`, `runs/pex-rc.md`), gives at ff_cold, code 11, vtune 0.9 V, an Rp of 202 ohm against 246 ohm on the capacitance extraction, a divider-input swing of 488 mVpp against 580 mVpp, and a start-up margin of 2.27 against 2.79, so both still meet their limits (400 mVpp and 2).
+Wake-up splits into 0.28 to 0.60 us of tail settling and 6.5 to 8.9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 11 to 379 uV when the window releases. After a calibration, a wake gives a valid band 0.41 us after pd falls at the longest, before the VCO's own 0.605 us; with nothing stored it takes 9.69 us (bench band_search, every channel on every table). With 1 % of the fdiv edges missing, 70 of 945 starts in that bench end on a wrong code without err, a listed miss that `make signoff` prints after the pending list (`doc/band_search.md`, Limits). Everything that is not met or not built is listed, with its reason, in `signoff/pending`. CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core, run outside CI (`make pex-rc`, `runs/pex-rc.md`), gives at ff_cold, code 11, vtune 0.9 V, an Rp of 202 ohm against 246 ohm on the capacitance extraction, a divider-input swing of 488 mVpp against 580 mVpp, and a start-up margin of 2.27 against 2.79, so both still meet their limits (400 mVpp and 2).
 
 Longer records that CI does not run are in `runs/`, each made by a make target on this revision: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt, ss_cold and ff_hot with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), a supply dip below the range (`make dip`, `runs/dip.md`), the transistor points from which the band search's ratios are generated (`make ratios`, `tests/cases/tune_points.txt`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`), supply pushing at band 01 (`make pushing`, `runs/pushing.md`), the model's table and error budget (`make model`, `runs/model.md`), the resistance extraction of the core against its capacitance extraction (`make pex-rc`, `runs/pex-rc.md`, about 15 minutes of one core), and the tail current's pull on frequency on transistors at the model's phase-noise points (`make tailmod`, `runs/tailmod.md`).
 

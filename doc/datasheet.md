@@ -2,7 +2,7 @@
 
 tamedtank is a 2.4 GHz LC VCO with its own bias, in SKY130 on 1.8 V devices, for the synthesizer of a duty-cycled radio. It wakes from power-down to steady amplitude in under a microsecond at every corner, because a switch bypasses the tail filter's resistor for a timed window after each wake. An NMOS cross-coupled pair on a cascode tail mirror drives an external 2 nH differential inductor. Inversion-mode varactors tune it over about 6 % in each of four bands, picked by two band bits, and AC-coupled source followers drive the divider's NMOS input pair.
 
-Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 02:38 UTC) and `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-24 02:38 UTC). The files that each run records as its inputs match those of the tree at 2913fa6, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
+Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 04:58 UTC) and `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-24 04:58 UTC). The files that each run records as its inputs match those of the tree at f7bccfb, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
 
 ## Pins
 
@@ -37,7 +37,7 @@ Worst value over the five corners, as the sign-off run gave it. A stretch row ga
 | Model against transistors, frequency at band 01, vtune 0.9 V | at most 1 % | 0.78985 % | ss_cold | met | model, parameters from the extracted core |
 | Band-search bench failures | at most 0 | 0 | no corner | met | RTL in Icarus |
 | Outputs unknown after reset | at most 0 | 0 | no corner | met | RTL in Icarus |
-| Worst setup or hold slack over the slow and fast corners | at least 0 ns | 0.0334 ns | no corner | met | OpenROAD flow |
+| Worst setup or hold slack over the slow and fast corners | at least 0 ns | 0.0543 ns | no corner | met | OpenROAD flow |
 | Routing violations | at most 0 | 0 | no corner | met | OpenROAD flow |
 
 The drawn core alone, with the inductor, the followers as its load and ideal bias:
@@ -139,9 +139,20 @@ The plot is the tt run's model over offset. It has no flicker corner, because th
 
 From `make model`, recorded in `runs/model.md`.
 
-## Band search
+## Time to a valid band
 
-The longest search from start to done over every channel and corner table of the logic bench is 27.53 us (bench band_search in the sign-off run). Its logic is described in `doc/band_search.md`.
+The radio raises start with pd still high and lets pd fall. After a calibration (a start with cal high, 132 us, once at power-on or on request) each wake selects the band from the stored edges. With nothing stored, the wake counts the codes instead. The times below come from the logic bench (bench band_search in the sign-off run) over every channel from 2.380 to 2.504 GHz on every corner's table, with the VCO running 0.6 us after pd falls. The VCO itself reaches steady amplitude within 0.6054 us of pd falling (row wake, worst corner ss_hot), so after a warm wake the radio waits for the oscillator, not for the band.
+
+| Wake | From | Longest (us) | Mean (us) | Row |
+|---|---|---|---|---|
+| warm, from stored edges | start | 0.344 | 0.278 | select_time_us, at most 1 us, met |
+| warm, from stored edges | pd falling | 0.406 | 0.347 | |
+| search at wake | start | 9.625 | 7.863 | search_time_us, at most 12 us, met |
+| search at wake | pd falling | 9.688 | 7.875 | |
+
+A search at wake takes two 2 us windows, or three when it walks from code 01 to code 11. With 1 % of the fdiv edges missing, 70 of 945 starts in the bench end on a code that does not reach the channel, without err. The logic is described in `doc/band_search.md`.
+
+## Band search
 
 For every channel from 2.380 to 2.504 GHz in 1 MHz steps, the code that the search's own reach ratios pick from the transistor frequencies at vtune 0.9 V keeps this much room to the nearer end of its reach (vtune 0.2 to 1.6 V), least over the channels (bench tune in the sign-off run, extracted core, row pick_margin, at least 12 MHz):
 
@@ -152,6 +163,18 @@ For every channel from 2.380 to 2.504 GHz in 1 MHz steps, the code that the sear
 | ss_cold | 17.5 | 2.380 | 11 |
 | ff_hot | 18.7 | 2.448 | 10 |
 | ff_cold | 14.6 | 2.415 | 00 |
+
+Once the loop closes on the chosen code, vtune settles where that code gives the channel, and the loop gain follows the Kvco there. Over every channel from 2.380 to 2.504 GHz in 2 MHz steps, on the model's table of each corner (`tests/cases`, written by `make model`) with the code that the search picks from it:
+
+| Corner | vtune at lock (V) | abs(Kvco) at lock (MHz/V) |
+|---|---|---|
+| tt | 0.38 to 0.80 | 144 to 291 |
+| ss_hot | 0.35 to 0.81 | 96 to 265 |
+| ss_cold | 0.53 to 0.81 | 119 to 342 |
+| ff_hot | 0.36 to 0.77 | 99 to 235 |
+| ff_cold | 0.47 to 0.82 | 99 to 393 |
+
+Frequency falls as vtune rises, so Kvco itself is negative.
 
 ## Operating notes
 

@@ -72,3 +72,7 @@ With the planted fault bank_bit0_grown added, one whole `time signoff run signof
 ## After the band plan was widened
 
 The tune bench now reads sixteen points a corner instead of eight, tank_ac twelve codes and points instead of four, and bias, core and benches changed as the design review's fourth step asked. One `time make signoff` of this revision (both configurations, one after the other) took 13 min 0 s of wall time and 58 CPU-minutes (user time) on 8 cores with nothing else running. The five faults took 179 s together. On 2 cores the same work comes to about 30 minutes by the CPU time, at the edge of the 30 minutes aimed at; that was not run.
+
+## With the warm wake
+
+The band search's testbench now also calibrates, selects, stops clk and drops fdiv edges, and runs four drift pairs beside the five tables. It took 24 s in the sign-off run, and the flow of the larger logic 461 s on two cores. One `time make signoff` of this revision (both configurations, one after the other) took 15 min 9 s of wall time and 68 CPU-minutes (user time) on 8 cores with nothing else running. The six faults took 228 s together. On 2 cores the same work comes to about 34 minutes by the CPU time, above the 30 minutes aimed at; that was not run.
