@@ -114,13 +114,20 @@ module band_search_tb;
     // Results
     int failures = 0;
     int checks = 0;
-    real search_max_us = 0.0, search_sum_us = 0.0;
-    int searches = 0;
-    real select_max_us = 0.0, select_sum_us = 0.0;
-    int selections = 0;
     real cal_max_us = 0.0;
-    real pd_search_max_us = 0.0, pd_search_sum_us = 0.0, pd_select_max_us = 0.0, pd_select_sum_us = 0.0;
-    int pd_searches = 0, pd_selections = 0;
+
+    // Times of each kind of start: searches and selections, from start and from pd falling
+    typedef enum int {SEARCH, SELECT, PD_SEARCH, PD_SELECT} timing_t;
+    string timing_name[4] = '{"search", "select", "pd_search", "pd_select"};
+    real longest_us[4] = '{0.0, 0.0, 0.0, 0.0};
+    real total_us[4] = '{0.0, 0.0, 0.0, 0.0};
+    int timed[4] = '{0, 0, 0, 0};
+
+    task automatic record_time(input timing_t kind, input real taken_us);
+        if (taken_us > longest_us[kind]) longest_us[kind] = taken_us;
+        total_us[kind] += taken_us;
+        timed[kind]++;
+    endtask
     int missing_wrong = 0, missing_flagged = 0, missing_cases = 0;
     bit counting_missing = 1'b0;
     string corner;
@@ -255,9 +262,7 @@ module band_search_tb;
             return;
         end
         if (taken_us * 1.0e3 < WARM_LIMIT_NS) fail({label, ": no search at wake"});
-        if (taken_us > search_max_us) search_max_us = taken_us;
-        search_sum_us += taken_us;
-        searches++;
+        record_time(SEARCH, taken_us);
         check_result(label, channel_khz);
     endtask
 
@@ -299,9 +304,7 @@ module band_search_tb;
             check_missing(channel_khz);
             return;
         end
-        if (taken_us > select_max_us) select_max_us = taken_us;
-        select_sum_us += taken_us;
-        selections++;
+        record_time(SELECT, taken_us);
         check_result(label, channel_khz);
     endtask
 
@@ -328,13 +331,9 @@ module band_search_tb;
         if (!finished) return;
         taken_us = ($realtime - released) / 1.0e3;
         if (warm_expected) begin
-            if (taken_us > pd_select_max_us) pd_select_max_us = taken_us;
-            pd_select_sum_us += taken_us;
-            pd_selections++;
+            record_time(PD_SELECT, taken_us);
         end else begin
-            if (taken_us > pd_search_max_us) pd_search_max_us = taken_us;
-            pd_search_sum_us += taken_us;
-            pd_searches++;
+            record_time(PD_SEARCH, taken_us);
         end
         check_result(label, channel_khz);
     endtask
@@ -650,19 +649,12 @@ module band_search_tb;
         if (band_moves > 0) fail($sformatf("band moved %0d times during warm selections", band_moves));
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
-        $display("searches = %0d", searches);
-        $display("search_us = %0.3f", search_max_us);
-        $display("search_mean_us = %0.3f", searches ? search_sum_us / searches : 0.0);
-        $display("selections = %0d", selections);
-        $display("select_us = %0.3f", select_max_us);
-        $display("select_mean_us = %0.3f", selections ? select_sum_us / selections : 0.0);
         $display("calibration_us = %0.3f", cal_max_us);
-        $display("pd_searches = %0d", pd_searches);
-        $display("pd_search_us = %0.3f", pd_search_max_us);
-        $display("pd_search_mean_us = %0.3f", pd_searches ? pd_search_sum_us / pd_searches : 0.0);
-        $display("pd_selections = %0d", pd_selections);
-        $display("pd_select_us = %0.3f", pd_select_max_us);
-        $display("pd_select_mean_us = %0.3f", pd_selections ? pd_select_sum_us / pd_selections : 0.0);
+        for (int kind = 0; kind < 4; kind++) begin
+            $display("%s_count = %0d", timing_name[kind], timed[kind]);
+            $display("%s_us = %0.3f", timing_name[kind], longest_us[kind]);
+            $display("%s_mean_us = %0.3f", timing_name[kind], timed[kind] ? total_us[kind] / timed[kind] : 0.0);
+        end
         $display("missing_edge_wrong = %0d", missing_wrong);
         $display("missing_edge_flagged = %0d", missing_flagged);
         $display("missing_edge_cases = %0d", missing_cases);

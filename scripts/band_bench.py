@@ -16,10 +16,9 @@ DESIGN = ROOT / "rtl/band_search.sv"
 BENCH = ROOT / "rtl/band_search_tb.sv"
 RESET_BENCH = ROOT / "rtl/band_search_reset_tb.sv"
 PARALLEL = 2
-FIGURES = ["checks", "failures", "searches", "search_us", "search_mean_us", "selections", "select_us", "select_mean_us",
-           "calibration_us",
-           "pd_searches", "pd_search_us", "pd_search_mean_us", "pd_selections", "pd_select_us", "pd_select_mean_us",
-           "missing_edge_wrong", "missing_edge_flagged", "missing_edge_cases"]
+TIMINGS = ["search", "select", "pd_search", "pd_select"]
+FIGURES = ["checks", "failures", "calibration_us", "missing_edge_wrong", "missing_edge_flagged", "missing_edge_cases",
+           *(f"{kind}_{figure}" for kind in TIMINGS for figure in ("count", "us", "mean_us"))]
 
 
 class BenchError(RuntimeError):
@@ -91,6 +90,15 @@ def run_tables(tables, drifts, run_dir):
     program = run_dir / "band_search_tb.vvp"
     compile_bench([DESIGN, BENCH], program)
     results = run_jobs(jobs, program, run_dir)
+
+    # A figure of a kind of start that never ran would read as a time of zero
+    drift_names = {name for name, _ in jobs[len(tables):]}
+    for name, result in results.items():
+        needed = ["select_count"] if name in drift_names else \
+            [f"{kind}_count" for kind in TIMINGS] + ["missing_edge_cases"]
+        empty = [key for key in needed if result[key] < 1]
+        if empty:
+            raise BenchError(f"run {name} made no start of {', '.join(empty)}")
     for name, result in results.items():
         print(f"{name}: failures {result['failures']:.0f}, search {result['search_us']:.3f} us, "
               f"selection {result['select_us']:.3f} us, missing-edge wrong codes {result['missing_edge_wrong']:.0f} "
@@ -139,15 +147,10 @@ def main():
         return max(result[key] for result in results.values())
 
     print(f"failures = {total('failures'):.0f}")
-    print(f"search_us = {largest('search_us'):.3f}")
-    print(f"search_mean_us = {mean_of(results, 'search_mean_us', 'searches'):.3f}")
-    print(f"select_us = {largest('select_us'):.3f}")
-    print(f"select_mean_us = {mean_of(results, 'select_mean_us', 'selections'):.3f}")
+    for kind in TIMINGS:
+        print(f"{kind}_us = {largest(kind + '_us'):.3f}")
+        print(f"{kind}_mean_us = {mean_of(results, kind + '_mean_us', kind + '_count'):.3f}")
     print(f"calibration_us = {largest('calibration_us'):.3f}")
-    print(f"pd_search_us = {largest('pd_search_us'):.3f}")
-    print(f"pd_search_mean_us = {mean_of(results, 'pd_search_mean_us', 'pd_searches'):.3f}")
-    print(f"pd_select_us = {largest('pd_select_us'):.3f}")
-    print(f"pd_select_mean_us = {mean_of(results, 'pd_select_mean_us', 'pd_selections'):.3f}")
     wrong, cases = total("missing_edge_wrong"), total("missing_edge_cases")
     print(f"missing_edge_wrong = {wrong:.0f}")
     print(f"missing_edge_flagged = {total('missing_edge_flagged'):.0f}")
