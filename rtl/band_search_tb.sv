@@ -353,7 +353,6 @@ module band_search_tb;
     task automatic drift_case(input real vtune_mv, input real scale, input int slot, input string label);
         bit finished;
         calibrate(vtune_mv, scale, slot, 2440000.0, {label, ": calibration"}, finished);
-        if (!finished || err !== 1'b0) return;
         for (int index = 0; index <= 62; index++)
             select(channel(index), $sformatf("%s, channel %0.0f kHz", label, channel(index)));
     endtask
@@ -516,34 +515,32 @@ module band_search_tb;
 
         // Calibration, then every channel from the stored edges, by a start and from pd falling
         calibrate(900.0, 1.0, 0, 2440000.0, "calibration", finished);
-        if (finished && err === 1'b0) begin
-            checks++;
-            if (!reaches(band, 2440000.0)) fail("calibration: its own pick does not reach 2.44 GHz");
-            for (int index = 0; index <= 62; index++)
-                select(channel(index), $sformatf("selection, channel %0.0f kHz", channel(index)));
-            for (int index = 0; index <= 62; index++)
-                pd_wake(channel(index), 1'b1, $sformatf("wake from pd, selection, channel %0.0f kHz", channel(index)));
-            select(2200000.0, "selection, target 2.20 GHz");
-            select(2700000.0, "selection, target 2.70 GHz");
+        checks++;
+        if (finished && !reaches(band, 2440000.0)) fail("calibration: its own pick does not reach 2.44 GHz");
+        for (int index = 0; index <= 62; index++)
+            select(channel(index), $sformatf("selection, channel %0.0f kHz", channel(index)));
+        for (int index = 0; index <= 62; index++)
+            pd_wake(channel(index), 1'b1, $sformatf("wake from pd, selection, channel %0.0f kHz", channel(index)));
+        select(2200000.0, "selection, target 2.20 GHz");
+        select(2700000.0, "selection, target 2.70 GHz");
 
-            // pd clears done with clk still, and keeps band and the stored edges
-            foreach (kept_channel_khz[index]) begin
-                select(kept_channel_khz[index], "selection before pd");
-                kept = band;
-                clk_run = 1'b0;
-                pd = 1'b1;
-                #(1.0);
-                checks++;
-                if (done !== 1'b0 || hold !== 1'b0) fail("pd with clk still: done or hold not cleared at once");
-                #(2000.0);
-                clk_run = 1'b1;
-                repeat (4) @(negedge clk);
-                if (band !== kept) fail("pd: band not kept");
-                pd = 1'b0;
-                repeat (4) @(negedge clk);
-                if (band !== kept) fail("pd: band not kept after pd fell");
-                select(kept_channel_khz[index], "selection after pd");
-            end
+        // pd clears done with clk still, and keeps band and the stored edges
+        foreach (kept_channel_khz[index]) begin
+            select(kept_channel_khz[index], "selection before pd");
+            kept = band;
+            clk_run = 1'b0;
+            pd = 1'b1;
+            #(1.0);
+            checks++;
+            if (done !== 1'b0 || hold !== 1'b0) fail("pd with clk still: done or hold not cleared at once");
+            #(2000.0);
+            clk_run = 1'b1;
+            repeat (4) @(negedge clk);
+            if (band !== kept) fail("pd: band not kept");
+            pd = 1'b0;
+            repeat (4) @(negedge clk);
+            if (band !== kept) fail("pd: band not kept after pd fell");
+            select(kept_channel_khz[index], "selection after pd");
         end
 
         // Drift between calibration and selection, with 20 mV of hold error either side
@@ -603,8 +600,7 @@ module band_search_tb;
             for (int hold_index = 0; hold_index < 2; hold_index++)
                 search(channel(index), hold_index ? 920.0 : 880.0, 0.5, 0.0, "missing edges, search");
         calibrate(900.0, 1.0, 0, 2440000.0, "missing edges, calibration", finished);
-        if (finished && err === 1'b0)
-            for (int index = 0; index <= 62; index++)
+        for (int index = 0; index <= 62; index++)
                 select(channel(index), "missing edges, selection");
         missing_per_mille = 0;
         counting_missing = 1'b0;

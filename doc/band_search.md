@@ -135,7 +135,7 @@ The figures come from `make logic` on this revision. The sign-off run named in t
 | Wrong codes with 1 % of fdiv edges missing, without err | 70 of 945 starts |
 | Unknown outputs after reset, RTL | 0 |
 
-The flow's slack and routing figures are in the datasheet. Two planted faults guard the logic. `tests/faults/ratio_case_copied.patch` leaves the line of code 10 in `ratio_high` reading the low ratio, as if the case table had been copied from `ratio_low`. `tests/faults/store_kept_through_reset.patch` leaves the stored flag out of the reset, so that a reset keeps the last calibration's edges valid. On patched copies of this revision `python3 scripts/band_bench.py tests/cases/vco_table_*.txt` gives 840 and 630 failures, so logic_bench fails.
+The flow's slack and routing figures are in the datasheet. Two planted faults guard the logic. `tests/faults/ratio_case_copied.patch` leaves the line of code 10 in `ratio_high` reading the low ratio, as if the case table had been copied from `ratio_low`. `tests/faults/store_kept_through_reset.patch` leaves the stored flag out of the reset, so that a reset keeps the last calibration's edges valid. On patched copies of this revision `python3 scripts/band_bench.py tests/cases/vco_table_*.txt` gives 1145 and 2136 failures, so logic_bench fails.
 
 ## Limits
 
