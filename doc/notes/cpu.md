@@ -75,4 +75,4 @@ The tune bench now reads sixteen points a corner instead of eight, tank_ac twelv
 
 ## With the warm wake
 
-The band search's testbench now also calibrates, selects, stops clk and drops fdiv edges, and runs four drift pairs beside the five tables. It took 24 s in the sign-off run, and the flow of the larger logic 461 s on two cores. One `time make signoff` of this revision (both configurations, one after the other) took 15 min 9 s of wall time and 68 CPU-minutes (user time) on 8 cores with nothing else running. The six faults took 228 s together. On 2 cores the same work comes to about 34 minutes by the CPU time, above the 30 minutes aimed at; that was not run.
+The band search's testbench now also calibrates, selects, stops clk and drops fdiv edges, and runs four drift pairs beside the five tables. It took 19 s in the sign-off run, and the flow of the larger logic 462 s on two cores. One `time make signoff` of this revision (both configurations, one after the other) took 14 min 37 s of wall time and 64 CPU-minutes (user time) on 8 cores with nothing else running. The six faults took 209 s together. On 2 cores the same work comes to about 32 minutes by the CPU time, above the 30 minutes aimed at; that was not run.
