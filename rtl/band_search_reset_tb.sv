@@ -36,6 +36,21 @@ module band_search_reset_tb;
         end
     endtask
 
+    task automatic start_run(input bit calibration, input int cycles, input string label);
+        @(negedge clk) begin
+            start = 1'b1;
+            cal = calibration;
+        end
+        @(negedge clk) start = 1'b0;
+        repeat (cycles) @(negedge clk) check(label);
+    endtask
+
+    task automatic pd_abort(input string label);
+        pd = 1'b1;
+        repeat (4) @(negedge clk) check(label);
+        pd = 1'b0;
+    endtask
+
     initial begin
         rst_n = 1'b0;
         #1;
@@ -54,29 +69,15 @@ module band_search_reset_tb;
         repeat (8) @(negedge clk) check("after reset, fdiv running");
 
         // A search start and a pd abort right after reset
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
-        repeat (60) @(negedge clk) check("searching");
-        pd = 1'b1;
-        repeat (4) @(negedge clk) check("pd abort");
-        pd = 1'b0;
+        start_run(1'b0, 60, "searching");
+        pd_abort("pd abort");
 
         // A calibration start, a pd abort, and a start with cal low on an empty store
         repeat (4) @(negedge clk) check("after pd");
-        @(negedge clk) begin
-            start = 1'b1;
-            cal = 1'b1;
-        end
-        @(negedge clk) start = 1'b0;
-        repeat (120) @(negedge clk) check("calibrating");
-        pd = 1'b1;
-        repeat (4) @(negedge clk) check("pd abort of a calibration");
-        pd = 1'b0;
-        cal = 1'b0;
+        start_run(1'b1, 120, "calibrating");
+        pd_abort("pd abort of a calibration");
         repeat (4) @(negedge clk) check("after pd");
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
-        repeat (60) @(negedge clk) check("searching on an empty store");
+        start_run(1'b0, 60, "searching on an empty store");
 
         if (checks == 0) begin
             $display("ERROR no check made");

@@ -308,6 +308,25 @@ module band_search_tb;
         check_result(label, channel_khz);
     endtask
 
+    // pd rises with the VCO stopping; hold, done and err must fall at once
+    task automatic pd_rises(input string label);
+        pd = 1'b1;
+        running = 1'b0;
+        #(1.0);
+        checks++;
+        if (hold !== 1'b0 || done !== 1'b0 || err !== 1'b0) fail({label, ": hold, done or err not cleared at once"});
+    endtask
+
+    // pd falls with start high and the VCO running 0.5 us later; the new run must pick right
+    task automatic pd_falls(input real channel_khz, input string label);
+        bit finished;
+        pd = 1'b0;
+        wake_vco(500.0, 0.5);
+        await_hold(label);
+        wait_done(label, 1'b0, finished);
+        if (finished) check_result(label, channel_khz);
+    endtask
+
     // A wake as the radio makes it: start raised while pd is high, the VCO running 0.6 us after pd falls;
     // the time from pd falling to done goes into the warm or the search figures
     task automatic pd_wake(input real channel_khz, input bit warm_expected, input string label);
@@ -443,12 +462,7 @@ module band_search_tb;
         target = target_for(2440000.0);
         pulse_start(1'b0);
         #((dut.DELAY + 30) * CLK_PERIOD_NS);
-        pd = 1'b1;
-        running = 1'b0;
-        #(1.0);
-        checks++;
-        if (hold !== 1'b0) fail("pd pulse: hold not cleared at once");
-        if (done !== 1'b0 || err !== 1'b0) fail("pd pulse: done or err raised");
+        pd_rises("pd pulse");
         #(100.0);
         pd = 1'b0;
         search(2440000.0, 900.0, 0.75, SLOWEST_WAKE_NS, "search after pd pulse");
@@ -459,31 +473,15 @@ module band_search_tb;
         wake_vco(0.0, 0.5);
         @(negedge clk) start = 1'b1;
         #((dut.DELAY + 30) * CLK_PERIOD_NS);
-        pd = 1'b1;
-        running = 1'b0;
-        #(1.0);
-        checks++;
-        if (hold !== 1'b0 || done !== 1'b0) fail("start held across pd: hold or done not cleared at once");
+        pd_rises("start held across pd");
         #(1000.0);
-        pd = 1'b0;
-        wake_vco(500.0, 0.5);
-        await_hold("start held across pd");
-        wait_done("start held across pd", 1'b0, finished);
-        if (finished) check_result("start held across pd", 2416000.0);
+        pd_falls(2416000.0, "start held across pd");
 
         // ... and a pd pulse after done, with start still high, clears done and runs again
-        pd = 1'b1;
-        running = 1'b0;
-        #(1.0);
-        checks++;
-        if (hold !== 1'b0 || done !== 1'b0) fail("pd after done: done not cleared at once");
+        pd_rises("pd after done");
         target = target_for(2482000.0);
         #(1000.0);
-        pd = 1'b0;
-        wake_vco(500.0, 0.5);
-        await_hold("start held across pd after done");
-        wait_done("start held across pd after done", 1'b0, finished);
-        if (finished) check_result("start held across pd after done", 2482000.0);
+        pd_falls(2482000.0, "start held across pd after done");
         @(negedge clk) start = 1'b0;
 
         // Start raised while pd is high runs a search after pd falls
@@ -492,11 +490,7 @@ module band_search_tb;
         target = target_for(2394000.0);
         @(negedge clk) start = 1'b1;
         #(1000.0);
-        pd = 1'b0;
-        wake_vco(500.0, 0.5);
-        await_hold("start raised while pd high");
-        wait_done("start raised while pd high", 1'b0, finished);
-        if (finished) check_result("start raised while pd high", 2394000.0);
+        pd_falls(2394000.0, "start raised while pd high");
         @(negedge clk) start = 1'b0;
 
         // clk stopped for 0.1 to 80 us inside a window of a search
@@ -529,10 +523,7 @@ module band_search_tb;
             select(kept_channel_khz[index], "selection before pd");
             kept = band;
             clk_run = 1'b0;
-            pd = 1'b1;
-            #(1.0);
-            checks++;
-            if (done !== 1'b0 || hold !== 1'b0) fail("pd with clk still: done or hold not cleared at once");
+            pd_rises("pd with clk still");
             #(2000.0);
             clk_run = 1'b1;
             repeat (4) @(negedge clk);
