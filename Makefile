@@ -46,13 +46,15 @@ build/netlist/subckt/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $*' $@
 
-layout: build/vco_core.mag
+# the drawn blocks, each from its own Magic script, checked piece by piece in Magic's full rules
+DRAWN := vco_core tail_filter
+layout: $(DRAWN:%=build/%.mag)
 
-build/vco_core.mag: layout/vco_core.tcl
+build/%.mag: layout/%.tcl layout/common.tcl
 	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout.log 2>&1 \
-	  || { grep -v '^Diagnostic' build/layout.log | tail -20; exit 1; }
-	@grep -E '^(DRC vco_core|RAIL) ' build/layout.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout_$*.log 2>&1 \
+	  || { grep -v '^Diagnostic' build/layout_$*.log | tail -20; exit 1; }
+	@grep -E '^(DRC|RAIL) ' build/layout_$*.log
 
 # Magic's extraction through signoff, then its parallel fingers merged for the benches
 extract: build/extracted/vco_core_merged.spice
@@ -63,7 +65,7 @@ build/extracted/vco_core_merged.spice: layout/extract.toml build/vco_core.mag bu
 
 # the committed picture; KLayout's Python module is in $(PYTHON_EXE)
 picture: layout
-	$${PYTHON_EXE:-python3} layout/picture.py build/vco_core.gds doc/vco_core_layout.png
+	$(foreach cell,$(DRAWN),$${PYTHON_EXE:-python3} layout/picture.py build/$(cell).gds doc/$(cell)_layout.png;)
 
 typ: setup netlist extract
 	signoff sim $(CONFIG) osc --corner tt > build/typ.log || { cat build/typ.log; exit 1; }
@@ -122,10 +124,9 @@ signoff: setup netlist extract
 	@echo "Listed misses of the band-search bench:"; \
 	  grep -h '^listed miss' build/signoff/tamedtank/spec/band_search/*/command.log || echo "none"
 
-# the core alone, then every bench of the main configuration on its extraction
+# the drawn blocks alone, then every bench of the main configuration on their extractions
 pex: setup netlist extract
-	signoff run signoff/vco_core.toml
-	signoff run $(CONFIG)
+	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml &&) signoff run $(CONFIG)
 
 # one resistance extraction of the core against the capacitance one, outside CI
 pex-rc: setup netlist extract

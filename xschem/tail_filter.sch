@@ -257,14 +257,6 @@ C {devices/lab_pin.sym} 3580 300 0 0 {name=l154 sig_type=std_logic lab=pdl}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 300 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {empties Cf within the shortest pdl, 26 pA off at ff_hot} 3530 345 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 300 0 0 {name=Cwire_ref m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3900 270 0 1 {name=l157 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 3900 330 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {wire estimate} 3830 345 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4100 300 0 0 {name=Cwire_gate m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4100 270 0 1 {name=l159 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 4100 330 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {wire estimate} 4030 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 500 0 0 {name=R15 W=0.35 L=536 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 470 0 1 {name=l161 sig_type=std_logic lab=rf4}
 C {devices/lab_pin.sym} 2520 530 0 1 {name=l162 sig_type=std_logic lab=rf5}
@@ -322,14 +314,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 900 0 0 {name=C4 model=cap_mim_m3_1 W=35.
 C {devices/lab_pin.sym} 3320 870 0 1 {name=l193 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 3320 930 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {2.5 pF: 230 nV/rtHz to under 10 at 1 MHz} 3250 945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4100 1700 0 0 {name=Cwire_casc_raw m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4100 1670 0 1 {name=l223 sig_type=std_logic lab=casc_raw}
-C {devices/lab_pin.sym} 4100 1730 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {wire estimate} 4030 1745 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4300 1700 0 0 {name=Cwire_casc m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4300 1670 0 1 {name=l225 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 4300 1730 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {wire estimate} 4230 1745 0 0 0.2 0.2 {}
 T {supply ramp hold} 0 1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1250 0 0 {name=C5 model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1220 0 1 {name=l227 sig_type=std_logic lab=dn}

@@ -15,7 +15,7 @@ The script draws five pieces (`vco_core_pair`, `vco_core_tail`, `vco_core_caps`,
 
 ## Tank rails
 
-Each tank node is one rail of stacked met4 and met5, 71.5 um wide from the pair up to the capacitors, and met5 over the capacitors with met4 bridges between their top plates. The inductor lands on the top edge over 30 um of each rail, where the ports tankp and tankn are labelled. The script prints each rail's resistance from its geometry (`RAIL` lines in `build/layout.log`, listed below for this revision): sheet resistance times squares along the rail, and the via3, via4 and MIM contact cuts that the current passes, with the kit's values from Magic's extraction rules. A plate fed from one edge counts a third of a square of its own metal. The rails are symmetric, so one side is listed, with the two fixed MIMs' other plates.
+Each tank node is one rail of stacked met4 and met5, 71.5 um wide from the pair up to the capacitors, and met5 over the capacitors with met4 bridges between their top plates. The inductor lands on the top edge over 30 um of each rail, where the ports tankp and tankn are labelled. The script prints each rail's resistance from its geometry (`RAIL` lines in `build/layout_vco_core.log`, listed below for this revision): sheet resistance times squares along the rail, and the via3, via4 and MIM contact cuts that the current passes, with the kit's values from Magic's extraction rules. A plate fed from one edge counts a third of a square of its own metal. The rails are symmetric, so one side is listed, with the two fixed MIMs' other plates.
 
 | From the landing to | ohm |
 |---|---|
