@@ -54,7 +54,7 @@ build/%.mag: layout/%.tcl layout/common.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout_$*.log 2>&1 \
 	  || { grep -v '^Diagnostic' build/layout_$*.log | tail -20; exit 1; }
-	@grep -E '^(DRC|RAIL) ' build/layout_$*.log
+	@grep -E '^(DRC [a-z_]+ [0-9]+|RAIL .*)$$' build/layout_$*.log
 
 # Magic's extraction through signoff, then its parallel fingers merged for the benches
 extract: build/extracted/vco_core_merged.spice
@@ -141,7 +141,7 @@ model: setup netlist extract
 	$(PYTHON) scripts/model_record.py
 
 # The datasheet quotes the newest sign-off run of each configuration, made here if there is none
-datasheet: build/signoff/tamedtank/report.json build/signoff/vco_core/report.json
+datasheet: build/signoff/tamedtank/report.json build/signoff/vco_core/report.json build/signoff/tail_filter/report.json
 	$(PYTHON) scripts/datasheet.py
 
 build/signoff/%/report.json: | setup netlist extract

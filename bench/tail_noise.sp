@@ -20,6 +20,12 @@ rtune tunedrv vtune 1k
 ctune vtune 0 10p
 
 xdut vdd 0 pd b1 b0 vtune tank tank outp outn vco
+
+* Awake and steady, the window's capacitor idly has charged to vdd and the bypass is open.
+* idly is held only by a current source into transistors that are off, so the operating point
+* starts Newton's iteration there; without the hint it can fall back to a transient operating
+* point a few nanoseconds into a wake, with the bypass still closed.
+.nodeset v(xdut.idly)={vdd}
 xdiv outp outn vdl 0 divider
 
 .control

@@ -66,8 +66,9 @@ set hold_nf 24
 # segment folds into 16 strips; the generator's length per strip gives 536.0 um extracted.
 set segment_l 33.64
 set segment_nx 16
-# Large MIMs over the resistors: name, side, top plate net, bottom plate net
-set mims {C2 36.5 idly vss C5 44.5 dn vdd C4 35.4 casc vss C3 59.2 gate vss}
+# Large MIMs over the resistors, west to east: name, side, top plate net, bottom plate net, and
+# where the top plate drops to its track, in um from the MIM's west edge
+set mims {C2 36.5 idly vss 30 C5 44.5 dn vdd 12 C4 35.4 casc vss 4 C3 59.2 gate vss 43.2}
 
 # Channel tracks from top to bottom: the lines that switch at the top, gate at the bottom
 set tracks {vdd enb en pd pdl s sp1 sn1 idly dn rx1 rx pdlx pdld qb1 qb q1 q q2 casc_raw ref casc vss gate}
@@ -277,14 +278,14 @@ proc draw_resistors {} {
     set ::res_ends $ends
 }
 
-# The large MIMs side by side over the resistors, bottoms aligned. Returns, for each, where
-# its top plate and its bottom plate contact may drop in met4, in the piece's own um.
+# The large MIMs side by side over the resistors, bottoms aligned. Keeps, for each, where its
+# top plate and its bottom plate contact drop in met4, in the piece's own um.
 proc draw_caps {} {
     global mims
     load tail_filter_caps
     set x 0
     set drops {}
-    foreach {name side top bottom} $mims {
+    foreach {name side top bottom at} $mims {
         set bw [expr {$side + 1.86}]
         set bh [expr {$side + 0.4}]
         # Cf's bottom plate contact faces west, towards the vss of the window section
@@ -298,7 +299,9 @@ proc draw_caps {} {
             set strip [expr {$x + $bw - 0.26}]
             set plate [list [expr {$x + 0.4}] [expr {$x + $side}]]
         }
-        lappend drops $name $top $plate $bottom $strip
+        lassign $plate west east
+        if {$x + $at < $west + 0.5 || $x + $at > $east - 0.5} { error "$name's drop at $at misses its top plate" }
+        lappend drops $top [expr {$x + $at}] $bottom $strip
         set x [expr {$x + $bw + 1.6}]
     }
     set ::cap_drops $drops
@@ -325,8 +328,7 @@ proc draw_filter {} {
     set y_caps [expr {$y_res + 3.2}]
     put tail_filter_caps $cap_x $y_caps
     foreach {net x} $::res_ends { drop $net [expr {$res_x + $x}] [expr {$y_res - 1.7}] }
-    foreach {name top plate bottom strip} $::cap_drops {
-        set at [dict get $::cap_at $name]
+    foreach {top at bottom strip} $::cap_drops {
         drop $top [expr {$cap_x + $at}] [expr {$y_caps + 1.0}]
         drop $bottom [expr {$cap_x + $strip}] [expr {$y_caps + 1.0}] 0.44
     }
@@ -346,8 +348,6 @@ proc draw_filter {} {
     }
 }
 
-# Where each large MIM's top plate drops, in the caps piece's um from its west edge
-set cap_at {C2 30 C5 52 C4 92 C3 170}
 set res_x 20
 set cap_x 0
 

@@ -16,6 +16,7 @@ from measure.vco_table import frequency_khz, read_vco_table  # noqa: E402
 
 MAIN = "build/signoff/tamedtank"
 CORE = "build/signoff/vco_core"
+FILTER = "build/signoff/tail_filter"
 OUT = "doc/datasheet.md"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 # benches that run at no corner of their own
@@ -24,9 +25,9 @@ LOGIC = ["band_search", "band_flow"]
 # where each bench's figure comes from
 SOURCE = {
     "tune": "extracted core", "osc": "extracted core", "startup": "extracted core", "sleep": "extracted core",
-    "wake": "schematic bias and filter, extracted core", "bias_start": "schematic bias",
+    "wake": "schematic bias, extracted filter and core", "bias_start": "schematic bias, extracted filter",
     "model": "model, parameters from the extracted core", "band_search": "RTL in Icarus", "band_flow": "OpenROAD flow",
-    "core_tune": "extracted core alone",
+    "core_tune": "extracted core alone", "settle": "extracted filter alone, ideal bias",
 }
 PLOTS = [
     ("Tuning curves of every band code at tt", "../runs/tune.png", "make tune"),
@@ -34,6 +35,7 @@ PLOTS = [
     ("Wake-up at tt, band 01, vtune 0.9 V", "../runs/wakefull.png", "make wakefull"),
     ("Phase noise against offset with its terms, tt (model estimate)", "../runs/model_pn.png", "make model"),
     ("Layout of the drawn core", "vco_core_layout.png", "make picture"),
+    ("Layout of the drawn tail filter", "tail_filter_layout.png", "make picture"),
 ]
 
 
@@ -139,11 +141,14 @@ def current_lines():
 
 main, main_stamp = report(MAIN)
 core, core_stamp = report(CORE)
+filt, filt_stamp = report(FILTER)
 commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
 limits = tomllib.load(open("signoff/tamedtank.limits.toml", "rb"))["spec"]
 core_limits = tomllib.load(open("signoff/vco_core.limits.toml", "rb"))["spec"]
 rows = result_table(MAIN)
 core_rows = result_table(CORE)
+filter_limits = tomllib.load(open("signoff/tail_filter.toml", "rb"))["spec"]
+filter_rows = result_table(FILTER)
 model = read("runs/model.md")
 
 text = []
@@ -155,8 +160,9 @@ text += ["# tamedtank datasheet", "",
          "varactors tune it over about 6 % in each of four bands, picked by two band bits, and AC-coupled source "
          "followers drive the divider's NMOS input pair.", "",
          f"Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff {main['version']}, verdict "
-         f"{main['verdict']}, report written {main_stamp}) and `signoff run signoff/vco_core.toml` (verdict "
-         f"{core['verdict']}, {core_stamp}). The files that each run records as its inputs match those of the tree at {commit}, "
+         f"{main['verdict']}, report written {main_stamp}), `signoff run signoff/vco_core.toml` (verdict "
+         f"{core['verdict']}, {core_stamp}) and `signoff run signoff/tail_filter.toml` (verdict {filt['verdict']}, "
+         f"{filt_stamp}). The files that each run records as its inputs match those of the tree at {commit}, "
          "on which this datasheet was written. Where a table or plot names a make target, its figures come from that "
          "target's record in `runs/` instead. "
          "Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, "
@@ -176,6 +182,9 @@ text += ["## Specification", "",
 text += spec_lines(limits, rows)
 text += ["", "The drawn core alone, with the inductor, the followers as its load and ideal bias:", ""]
 text += spec_lines(core_limits, core_rows)
+text += ["", "The drawn tail filter alone, loaded by a copy of the core's reference diode and a tail device of W 500 um, "
+         "L 1 um, with ideal bias sources (a row of the project's own):", ""]
+text += spec_lines(filter_limits, filter_rows)
 text += [""]
 
 text += ["## Curves", ""]
