@@ -57,11 +57,16 @@ build/%.mag: layout/%.tcl layout/common.tcl
 	@grep -E '^(DRC [a-z_]+ [0-9]+|RAIL .*)$$' build/layout_$*.log
 
 # Magic's extraction through signoff, then its parallel fingers merged for the benches
-extract: build/extracted/vco_core_merged.spice
+extract: $(DRAWN:%=build/extracted/%_merged.spice)
 
 build/extracted/vco_core_merged.spice: layout/extract.toml build/vco_core.mag build/netlist/vco_core.spice scripts/merge_fingers.py
 	signoff extract layout/extract.toml vco_core > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
+
+build/extracted/tail_filter_merged.spice: signoff/tail_filter.toml build/tail_filter.mag build/netlist/tail_filter.spice scripts/merge_fingers.py
+	signoff extract signoff/tail_filter.toml tail_filter > build/extract_tail_filter.log 2>&1 \
+	  || { cat build/extract_tail_filter.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tail_filter.spice $@
 
 # the committed picture; KLayout's Python module is in $(PYTHON_EXE)
 picture: layout
