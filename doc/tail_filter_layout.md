@@ -29,6 +29,23 @@ Left to right, the rows hold:
 | gate pulldown | M34, drawn as two single fingers of W 4 um, L 0.5 um, which LVS merges into the schematic's two-finger device |
 | bypass switches | M36 and M35 (casc_raw to casc), M32 and M33 (ref to gate) |
 
+## Sizes
+
+Every device keeps the size of `xschem/tail_filter.sch`; the script holds them in its row list and its head.
+
+| Device | Drawn as | Value in the schematic's notes |
+|---|---|---|
+| Rf (R1 to R4, R15 to R18) | eight res_high_po segments, W 0.35 um, L 536 um, each 16 strips of 33.64 um in 12.8 by 33.6 um | 4 Mohm |
+| casc resistor (R5 to R8) | four segments as Rf's | 2 Mohm |
+| Cf (C3) | MIM 59.2 by 59.2 um | 7 pF |
+| casc capacitor (C4) | MIM 35.4 by 35.4 um | 2.5 pF |
+| window delay Cd (C2) | MIM 36.5 by 36.5 um | 2.7 pF |
+| ramp detector (C5) | MIM 44.5 by 44.5 um, top plate on dn, bottom on vdd | 4 pF |
+| clear delay load (C1), latch hold (C6) | MIMs 7 and 5 um square | C1 0.1 pF; C6 holds qb up on a fast supply ramp |
+| ramp mirror M38 | 24 fingers of W 5 um, L 1 um | 120 to 1 against M37 |
+| bypass switches | M32 nfet W 2 um, L 0.15 um; M33 pfet W 6 um, L 0.35 um; M35 nfet W 1 um; M36 pfet W 2 um | |
+| gate pulldown M34 | two fingers of W 4 um, L 0.5 um | |
+
 ## gate and the lines that switch
 
 gate is the lowest track, with a vss track between it and casc, and it runs only under the switch group, from the pulldown to the east edge, 19 um in all. The lines that switch (pd, pdl, en and enb) sit in the upper half of the channel. gate meets them only where a column crosses its track: the pulldown's pdl gate column and the switch nfets' en and pfets' enb columns. The extraction (`build/signoff/tail_filter/netlists/tail_filter.spice` on this revision) gives gate 0.57 fF to pdl, 0.46 fF to enb, 0.45 fF to en and none to pd, against 7 pF of Cf: a full swing on all three moves gate by under 0.4 mV. casc couples 0.9 fF to en and 0.4 fF to enb on its 2.5 pF.
