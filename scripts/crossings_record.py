@@ -1,6 +1,7 @@
 """Run the shortest bench of each block at the crossings and record the rows in runs/crossings.md."""
 import csv
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -35,8 +36,10 @@ with open(os.path.join(OUT, "crossings.log"), "w") as saved:
 # signoff sim exits 1 when a row misses, which the record shows; anything else is a failure
 if run.returncode not in (0, 1) or "Not a sign-off." not in log:
     sys.exit(f"crossings: signoff sim failed (exit {run.returncode})\n{log[-2000:]}")
-if "Schematic of vco_core" in log:
-    sys.exit("crossings: the core ran from its schematic, not from its extraction")
+schematics = re.findall(r"Schematic of ([^;\n]*)", log)
+for drawn in ("vco_core", "tail_filter"):
+    if any(drawn in names for names in schematics):
+        sys.exit(f"crossings: {drawn} ran from its schematic, not from its extraction")
 
 # rows that the specification states at named corners only are not bound here
 bound_elsewhere = {}
@@ -72,8 +75,8 @@ with open("runs/crossings.md", "w") as record:
     record.write("\n| Bench | Block |\n|---|---|\n")
     for bench, block in BENCHES.items():
         record.write(f"| {bench} | {block} |\n")
-    record.write("\nThe core ran from its extraction (fingers merged) in every bench; bias, tail filter and followers are "
-                 "schematics, which is what signoff's netlist label names.\n")
+    record.write("\nThe core and the tail filter ran from their extractions (fingers merged) in every bench; bias and "
+                 "followers are schematics, which is what signoff's netlist label names.\n")
     record.write("\n| Row | " + " | ".join(CORNERS) + " | Unit | Netlist (signoff's label) | Row's own corners |\n")
     record.write("|---|" + "---|" * (len(CORNERS) + 3) + "\n")
     for name in sorted(values):
