@@ -313,3 +313,23 @@ With every row of the specification met, the built design was read again as a de
      - constant ratios wrong by up to 1 %
      - The larger overlap absorbs it, with the high ratios placed to give the most margin at all five corners at once. The knee was not moved: the varactor keeps its channel on vss, so row tune_slope holds as before.
      - Row pick_margin, met at the hot and the cold corners alike: 14.1 MHz at ss_hot, 14.6 MHz at ff_cold, 17.5 MHz at ss_cold and 18.7 MHz at ff_hot. Row tune_slope: 0 MHz at every corner, met.
+
+Drawn tail filter
+-----------------
+
+The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filter_layout.md``). Its case is below. Results are from the sign-off runs that the datasheet names, on the core's and the filter's extractions, unless a command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - X1
+     - The wake row, the design's main figure, was judged on a schematic filter with 20 fF estimated on each of ref, gate, casc_raw and casc and nothing on its other nodes. The drawn filter's wiring (the delay that sets pdl's width, the window node idly with the ramp mirror's 24 drains on it, and the coupling of the lines that switch into gate) was never simulated.
+     - main figure judged on an estimate
+     - The filter is drawn from the kit's generators in two rows about one channel of tracks, with gate the lowest track under a vss track, met by pdl, en and enb only at column crossings. The main configuration runs every bench that holds the filter on its extraction with fingers merged, and the filter's schematic loses its wire estimates. ``signoff/tail_filter.toml`` holds DRC, LVS, the extraction, row tail_settle on the filter alone and a layout fault. The circuit faults weak_gate_pulldown and ramp_hold_unwired became patches to the layout script. On the extraction the tail_noise bench's operating point fell back to a transient one at ff_cold, so the bench now starts it from the closed window (note on tail noise read in the middle of a wake).
+     - RESULTS
