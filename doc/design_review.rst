@@ -272,12 +272,12 @@ With every row of the specification met, the built design was read again as a de
      - vbank recovered over some 3 us after pd fell, so frequency crept by up to 1 MHz after the amplitude had settled.
      - the warm wake and the loop see a moving VCO
      - vbank comes from a class-AB follower between the divider's resistors, so it charges the plates within the window (note on vbank settling at wake).
-     - make wakefull (runs/wakefull.md) at tt, ss_cold and ff_hot: frequency +0.020, +0.070 and -0.004 MHz from final 2 us after pd falls, against 0.5 MHz.
+     - make wakefull (runs/wakefull.md, on the drawn tail filter) at tt, ss_cold and ff_hot: frequency +0.018, +0.058 and -0.001 MHz from final 2 us after pd falls, against 0.5 MHz.
    * - U9
      - The ramp detector does not re-arm after a dip below the supply range, so the tail returns through its filters.
      - outside the supply range
      - No circuit fix: a clamp that re-arms the detector would draw current in slow ramps and need its own bias (note on a supply dip below the range). The behaviour is stated in the datasheet's operating notes.
-     - make dip (runs/dip.md, tt): the window does not open again, the tail is within 2 % 2 ns after the return and stays 0.6 to 0.8 % low over the 3 us recorded, and the swing stays within 1 dB.
+     - make dip (runs/dip.md, tt, on the drawn tail filter): the window does not open again, the tail is within 2 % 2 ns after the return and stays 0.6 to 0.7 % low from 0.1 us to the end of the 3 us recorded, and the swing stays within 1 dB.
    * - U10
      - The model's tail terms: by the impulse sensitivity function at tt the model is 1.8 dB pessimistic and its K_tail six times low.
      - phase-noise margin misread
@@ -331,5 +331,5 @@ The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filt
    * - X1
      - The wake row, the design's main figure, was judged on a schematic filter with 20 fF estimated on each of ref, gate, casc_raw and casc and nothing on its other nodes. The drawn filter's wiring (the delay that sets pdl's width, the window node idly with the ramp mirror's 24 drains on it, and the coupling of the lines that switch into gate) was never simulated.
      - main figure judged on an estimate
-     - The filter is drawn from the kit's generators in two rows about one channel of tracks, with gate the lowest track under a vss track, met by pdl, en and enb only at column crossings. The main configuration runs every bench that holds the filter on its extraction with fingers merged, and the filter's schematic loses its wire estimates. ``signoff/tail_filter.toml`` holds DRC, LVS, the extraction, row tail_settle on the filter alone and a layout fault. The circuit faults weak_gate_pulldown and ramp_hold_unwired became patches to the layout script. On the extraction the tail_noise bench's operating point fell back to a transient one at ff_cold, so the bench now starts it from the closed window (note on tail noise read in the middle of a wake).
+     - The filter is drawn from the kit's generators in two rows about one channel of tracks, with gate the lowest track under a vss track, met by pdl, en and enb only at column crossings. The main configuration runs every bench that holds the filter on its extraction with fingers merged, and the filter's schematic loses its wire estimates. ``signoff/tail_filter.toml`` holds DRC, LVS, the extraction, row tail_settle on the filter alone and a layout fault. The circuit faults weak_gate_pulldown and ramp_hold_unwired now change the schematic and the layout script alike. On the extraction the operating points of tail_noise, osc, stress, tune and tune_slope fell back to transient ones at ff_cold, so their benches now start them from the closed window (note on tail noise read in the middle of a wake).
      - RESULTS

@@ -70,11 +70,11 @@ From `make model` on this revision (`runs/model.md` holds the full record). Freq
 
 | Corner | Model (GHz) | Transistors (GHz) | Error (%) | Swing, model and transistors (mVpp) | Phase noise at 1 MHz (dBc/Hz) | FoM (dB) | Wake, model (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.4071 | 2.4192 | 0.50 | 909, 979 | -116.4 | -176.8 | 0.436 |
-| ss_hot | 2.3126 | 2.3196 | 0.30 | 826, 870 | -116.7 | -177.6 | 0.603 |
-| ss_cold | 2.5090 | 2.5290 | 0.79 | 939, 1040 | -116.5 | -177.3 | 0.570 |
-| ff_hot | 2.5132 | 2.5205 | 0.29 | 1298, 1386 | -117.4 | -176.0 | 0.285 |
-| ff_cold | 2.3077 | 2.3171 | 0.40 | 646, 680 | -115.8 | -177.1 | 0.478 |
+| tt | 2.4071 | 2.4192 | 0.50 | 909, 979 | -116.4 | -176.8 | 0.451 |
+| ss_hot | 2.3126 | 2.3196 | 0.30 | 826, 870 | -116.7 | -177.6 | 0.621 |
+| ss_cold | 2.5090 | 2.5290 | 0.79 | 939, 1039 | -116.5 | -177.3 | 0.619 |
+| ff_hot | 2.5132 | 2.5205 | 0.29 | 1297, 1386 | -117.4 | -176.0 | 0.295 |
+| ff_cold | 2.3077 | 2.3162 | 0.37 | 646, 681 | -115.8 | -177.1 | 0.492 |
 
 The model's wake-up takes the same tail settling as the wake bench and adds only 5 to 9 ns of envelope, so it follows that bench closely. The model places the top of each band, at vtune 0.2 V, up to about 1 % away from the transistors, which is why the band search's reach ratios are now generated from transistor points (page on the band search).
 

@@ -67,4 +67,4 @@ The script draws three pieces (`tail_filter_rows`, `tail_filter_res`, `tail_filt
 
 `signoff run signoff/tail_filter.toml` holds the filter alone: Magic's full rules and the kit's KLayout deck, LVS against `xschem/tail_filter.sch`, the extraction, and the project's row tail_settle (bench `bench/filter_settle.sp`): the tail current within 2 % of its final value at most 2 us after pd falls, at every corner, on the extraction, with a copy of the core's reference diode and a tail device of W 500 um, L 1 um (each with its cascode) as the load, and the bias replaced by ideal sources at its nominal values (30 uA into ref, 2 uA into idly, casc_raw at 1.22 V through 5 kohm), each off while pdl is high. A planted fault (`tests/faults/bypass_on_ref.patch`) wires the gate side of the bypass nfet M32 to ref, the other end of Rf, and LVS must catch it.
 
-The main configuration lists the filter with its layout, so every bench that holds the filter (wake, wake_mismatch, wake_pulse, bias_start and the rest) runs on its capacitance extraction. `make extract` takes that extraction through `signoff extract` and merges the parallel fingers of M38 and M34 into `build/extracted/tail_filter_merged.spice`, as it does for the core; on the osc bench at tt that took 34 s against 38 s with every finger apart, and 28 s on the schematic filter (three runs of `signoff sim signoff/tamedtank.toml osc --corner tt`, with `make pulses` sharing the machine). Its two planted circuit faults, the weak gate pulldown and the unwired ramp hold, are patches to this script.
+The main configuration lists the filter with its layout, so every bench that holds the filter (wake, wake_mismatch, wake_pulse, bias_start and the rest) runs on its capacitance extraction. `make extract` takes that extraction through `signoff extract` and merges the parallel fingers of M38 and M34 into `build/extracted/tail_filter_merged.spice`, as it does for the core; on the osc bench at tt that took 34 s against 38 s with every finger apart, and 28 s on the schematic filter (three runs of `signoff sim signoff/tamedtank.toml osc --corner tt`, with `make pulses` sharing the machine). Its two planted circuit faults, the weak gate pulldown and the unwired ramp hold, change the schematic and this script alike, so that the extraction still matches and the rows catch them (pulse_overshoot and power_on_settle).
