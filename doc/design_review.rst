@@ -331,5 +331,5 @@ The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filt
    * - X1
      - The wake row, the design's main figure, was judged on a schematic filter with 20 fF estimated on each of ref, gate, casc_raw and casc and nothing on its other nodes. The drawn filter's wiring (the delay that sets pdl's width, the window node idly with the ramp mirror's 24 drains on it, and the coupling of the lines that switch into gate) was never simulated.
      - main figure judged on an estimate
-     - The filter is drawn from the kit's generators in two rows about one channel of tracks, with gate the lowest track under a vss track, met by pdl, en and enb only at column crossings. The main configuration runs every bench that holds the filter on its extraction with fingers merged, and the filter's schematic loses its wire estimates. ``signoff/tail_filter.toml`` holds DRC, LVS, the extraction, row tail_settle on the filter alone and a layout fault. The circuit faults weak_gate_pulldown and ramp_hold_unwired now change the schematic and the layout script alike. On the extraction the operating points of tail_noise, osc, stress, tune and tune_slope fell back to transient ones at ff_cold, so their benches now start them from the closed window (note on tail noise read in the middle of a wake).
+     - The filter is drawn from the kit's generators in two rows about one channel of tracks, with gate the lowest track under a vss track, met by pdl, en and enb only at column crossings. The main configuration runs every bench that holds the filter on its extraction with fingers merged, and the filter's schematic loses its wire estimates. ``signoff/tail_filter.toml`` holds DRC, LVS, the extraction, row tail_settle on the filter alone and a layout fault. The circuit faults weak_gate_pulldown and ramp_hold_unwired now change the schematic and the layout script alike. On the extraction the operating points of tail_noise, osc, stress, tune and tune_slope fell back to transient ones at ff_cold, so their benches now start them from the closed window (note on benches read in the middle of a wake).
      - RESULTS
