@@ -232,7 +232,7 @@ With every row of the specification met, the built design was read again as a de
      - A radio waits 18.7 to 27.5 us for a valid band after pd falls, because neighbouring bands overlapped by 10 to 12 MHz at ss_hot on the model's tables (0.9 MHz on transistors), which needed 8 us count windows.
      - the main figure lost at system level
      - Step 4 widens the overlap (bank bits cut to 0.8 of their step, varactors W 360 um, fixed MIMs 16.56 um) and adds row pick_margin (note on the band overlap). Step 5 adds a calibration that stores the eight band edges, so each later wake selects the band from them without counting, and shortens the search at wake to 2 us windows (Band search, Operation).
-     - Row pick_margin: 14.1 MHz at ss_hot, 26.6 MHz at tt, met. Rows select_time_us 0.344 us and search_time_us 9.625 us, both met (bench band_search, every channel on every table). From pd falling with start high, 0.41 us warm and 9.69 us at wake, while the VCO reaches steady amplitude within 0.605 us (row wake).
+     - Row pick_margin: 14.2 MHz at ss_hot, 26.7 MHz at tt, met. Rows select_time_us 0.344 us and search_time_us 9.625 us, both met (bench band_search, every channel on every table). From pd falling with start high, 0.41 us warm and 9.69 us at wake, while the VCO reaches steady amplitude within 0.623 us (row wake).
    * - U2
      - The band search returns invalid codes without err: an unreachable target gets the nearest code, clk stopped inside a window gives wrong codes, missing fdiv edges give wrong codes, and start held across pd leaves a stale done.
      - a band the loop cannot lock, unflagged
@@ -262,7 +262,7 @@ With every row of the specification met, the built design was read again as a de
      - The envelope deck held the tail filter's latch cleared through an ideal switch for the whole run.
      - hides a latch upset in the wake and start-up rows
      - The switch is closed for the operating points only and open for the whole transient; ``.ic`` holds the latch for the transient's own operating point, and the deck prints pdl's peak (note on the latch clear in the envelope deck).
-     - Rows wake 0.605 us (ss_hot), wake_mismatch 0.62 to 0.70 us over 10 samples at ss_cold and startup_mismatch 20 of 20 samples at ss_hot, all met. pdl stayed under 1 mV in every run of the bench repair (wake at five corners, 10 and 20 samples).
+     - Rows wake 0.623 us (ss_hot), wake_mismatch 0.50 to 0.82 us over 10 samples at ss_cold and startup_mismatch 20 of 20 samples at ss_hot, all met. pdl stayed under 1 mV in every run of the bench repair (wake at five corners, 10 and 20 samples).
    * - U7
      - stress_junction's figure took the MIMs as well, whose 2.41 V would fail it with every junction met.
      - a pending row read wrongly
@@ -287,11 +287,11 @@ With every row of the specification met, the built design was read again as a de
      - The margin that matters is that of the code the RTL picks with its constant ratios, not the best code's.
      - a row on the best code passes while the pick fails
      - Row pick_margin applies the RTL's own walk and ratios, read from the same generated file (``rtl/reach_ratios.svh``), to the tune bench's transistor points at every corner. The ratios come from transistor points at the five corners (``make ratios``), not from the model's tables, whose band tops differ by up to 1 %.
-     - Row pick_margin: 14.1 MHz at ss_hot, 26.6 MHz at tt, met. With the core and ratios before this step it was -4.0 MHz at ss_hot (note on the band overlap). Row band_failures: 0 at every corner on the model's fresh tables.
+     - Row pick_margin: 14.2 MHz at ss_hot, 26.7 MHz at tt, met. With the core and ratios before this step it was -4.0 MHz at ss_hot (note on the band overlap). Row band_failures: 0 at every corner on the model's fresh tables.
    * - V2
      - The warm wake's drift budget (temperature and supply about 0.36 %, with hold and count about 0.43 %).
      - the loop cannot lock after a warm wake
-     - The budget is temperature 0.11 %, supply 0.15 % (make model, transistors), vtune hold 0.07 % and rounding and count 0.03 %, 0.36 % in all, held against the pick margin of 14.1 MHz (0.58 %) at ss_hot.
+     - The budget is temperature 0.11 %, supply 0.15 % (make model, transistors), vtune hold 0.07 % and rounding and count 0.03 %, 0.36 % in all, held against the pick margin of 14.2 MHz (0.58 %) at ss_hot.
      - Bench band_search: calibration with the VCO 0.36 % above and below its table and vtune held 20 mV either side, then every channel, on every corner's table, and calibration on tt's tables at -40 C, 85 C, 1.62 V and 1.98 V with selection on the other end of each range (tables from make model in tests/cases): 0 failures.
    * - V3
      - A warm selection cannot end within 1 us if it scales the counts at each start.
@@ -312,7 +312,7 @@ With every row of the specification met, the built design was read again as a de
      - The tops of the bands move with temperature: at vtune 0.2 V the gate's swing reaches the varactor's C-V knee, so f(0.2 V) / f(0.9 V) runs from about 1.04 at ff_hot to 1.064 at ff_cold.
      - constant ratios wrong by up to 1 %
      - The larger overlap absorbs it, with the high ratios placed to give the most margin at all five corners at once. The knee was not moved: the varactor keeps its channel on vss, so row tune_slope holds as before.
-     - Row pick_margin, met at the hot and the cold corners alike: 14.1 MHz at ss_hot, 14.6 MHz at ff_cold, 17.5 MHz at ss_cold and 18.7 MHz at ff_hot. Row tune_slope: 0 MHz at every corner, met.
+     - Row pick_margin, met at the hot and the cold corners alike: 14.2 MHz at ss_hot, 14.6 MHz at ff_cold, 17.5 MHz at ss_cold and 18.7 MHz at ff_hot. Row tune_slope: 0 MHz at every corner, met.
 
 Drawn tail filter
 -----------------
@@ -332,4 +332,4 @@ The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filt
      - The wake row, the design's main figure, was judged on a schematic filter with 20 fF estimated on each of ref, gate, casc_raw and casc and nothing on its other nodes. The drawn filter's wiring (the delay that sets pdl's width, the window node idly with the ramp mirror's 24 drains on it, and the coupling of the lines that switch into gate) was never simulated.
      - main figure judged on an estimate
      - The filter is drawn from the kit's generators in two rows about one channel of tracks, with gate the lowest track under a vss track, met by pdl, en and enb only at column crossings. The main configuration runs every bench that holds the filter on its extraction with fingers merged, and the filter's schematic loses its wire estimates. ``signoff/tail_filter.toml`` holds DRC, LVS, the extraction, row tail_settle on the filter alone and a layout fault. The circuit faults weak_gate_pulldown and ramp_hold_unwired now change the schematic and the layout script alike. On the extraction the operating points of tail_noise, osc, stress, tune and tune_slope fell back to transient ones at ff_cold, so their benches now start them from the closed window (note on benches read in the middle of a wake).
-     - RESULTS
+     - ``signoff run signoff/tail_filter.toml``: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match, and row tail_settle 0.40 to 0.71 us (ss_cold), met, against 0.39 to 0.68 us on the schematic (``signoff sim signoff/tail_filter.toml settle --schematic``); the fault bypass_on_ref is caught by LVS. Main sign-off run: rows wake 0.623 us (ss_hot; 0.605 us in the last sign-off run on the schematic filter), wake_mismatch 0.50 to 0.82 us over 10 samples at ss_cold, power_on_settle 0.65 us (ss_cold), pulse_overshoot 0.53 % (ff_hot), tail_noise 82 pA/rtHz (ff_hot), met; the tail gate steps by 24 to 445 uV when the window releases. The same 10 samples with the schematic filter (``signoff sim signoff/tamedtank.toml wake --corner ss_cold --samples 10`` with the filter's layout taken out of the configuration) gave 0.47 to 0.70 us; the draws do not fall on the same devices in the two netlists, so the samples do not pair. make pulses (runs/pulses.md): every pulse from 0.3 ns to 1 us, from steady running and during a wake, gives one whole wake, with pdl high for 10.4 ns or more, the slowest recovery 0.814 us (ss_cold, 20 ns pulse; 0.778 us on the schematic filter) and an overshoot of 0.54 % at most. make wakefull, dip, crossings and model were run again on the drawn filter (runs/).

@@ -37,7 +37,7 @@ Every figure below comes from one `signoff run signoff/tamedtank.toml` of this r
 | Divider-input swing, least over codes and vtune 0.2, 0.5, 0.9 and 1.6 V | at least 400 mVpp | 575 mVpp | ff_cold | extracted core |
 | Frequency at band 01, vtune 0.9 V | 2.380 to 2.504 GHz | 2.419 GHz | tt | extracted core |
 | Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 680 mVpp | ff_cold | extracted core |
-| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.605 us | ss_hot | schematic bias, extracted filter and core |
+| Wake-up (tail within 2 %, then envelope within 1 dB) | at most 2 us | 0.623 us | ss_hot | schematic bias, extracted filter and core |
 | Start-up in each of 20 mismatch samples | every sample | 20 of 20 | ss_hot | extracted core |
 | Reference start-up on supply ramps and pd pulses | starts | starts | every corner | schematic bias, extracted filter |
 | Supply current, running | at most 8 mA | 4.18 mA | tt | extracted core |
@@ -55,7 +55,7 @@ The project adds rows of its own from the design review, in the same run:
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Band search's pick: least room from a channel to the end of its code's reach | at least 12 MHz | 14.1 MHz | ss_hot |
+| Band search's pick: least room from a channel to the end of its code's reach | at least 12 MHz | 14.2 MHz | ss_hot |
 | Divider tail Vds over Vdsat, worst instant of the cycle | at least 100 mV | 183 mV | ff_cold |
 | Bias devices' Vds over Vdsat | at least 100 mV | 170 mV | ss_hot |
 | Vgs, Vgd and Vds of tank-side devices (tt, ss) | at most 1.95 V | 1.84 V | tt |
@@ -67,14 +67,14 @@ The project adds rows of its own from the design review, in the same run:
 | Noise across the varactors at 1 MHz | at most 6 nV/rtHz | 5.6 nV/rtHz | ss_hot |
 | Frequency settled after a 0.2 V vtune step (tt) | at most 1 us | 0.04 us | tt |
 | Largest frequency rise over vtune, codes 00 and 11 | at most 0 MHz | 0 MHz | every corner |
-| Tail overshoot after a pd pulse during a wake | at most 5 % | 0.47 % | ff_hot |
-| Tail settled after power-on ramps | at most 2 us | 0.62 us | ss_cold |
-| Wake-up in 10 mismatch samples | at most 2 us | 0.70 us | ss_cold |
+| Tail overshoot after a pd pulse during a wake | at most 5 % | 0.53 % | ff_hot |
+| Tail settled after power-on ramps | at most 2 us | 0.65 us | ss_cold |
+| Wake-up in 10 mismatch samples | at most 2 us | 0.82 us | ss_cold |
 | Band-search failures on the model's fresh table of each corner, both modes | 0 | 0 | every corner |
 | Band search, start to done in a warm wake (selection from stored edges), longest | at most 1 us | 0.344 us | no corner, every table |
 | Band search, start to done in a search at wake, longest | at most 12 us | 9.625 us | no corner, every table |
 
-Wake-up splits into 0.28 to 0.60 us of tail settling and 6.5 to 8.9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 11 to 379 uV when the window releases. After a calibration, a wake gives a valid band 0.41 us after pd falls at the longest, before the VCO's own 0.605 us; with nothing stored it takes 9.69 us (bench band_search, every channel on every table). With 1 % of the fdiv edges missing, 70 of 945 starts in that bench end on a wrong code without err, a listed miss that `make signoff` prints after the pending list (`doc/band_search.md`, Limits). Everything that is not met or not built is listed, with its reason, in `signoff/pending`. CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core, run outside CI (`make pex-rc`, `runs/pex-rc.md`), gives at ff_cold, code 11, vtune 0.9 V, an Rp of 202 ohm against 246 ohm on the capacitance extraction, a divider-input swing of 488 mVpp against 580 mVpp, and a start-up margin of 2.27 against 2.79, so both still meet their limits (400 mVpp and 2).
+Wake-up splits into 0.29 to 0.61 us of tail settling and 6.5 to 8.9 ns of envelope growth over the corners (wake bench in the same run), and the tail gate steps by 24 to 445 uV when the window releases. After a calibration, a wake gives a valid band 0.41 us after pd falls at the longest, before the VCO's own 0.623 us; with nothing stored it takes 9.69 us (bench band_search, every channel on every table). With 1 % of the fdiv edges missing, 70 of 945 starts in that bench end on a wrong code without err, a listed miss that `make signoff` prints after the pending list (`doc/band_search.md`, Limits). Everything that is not met or not built is listed, with its reason, in `signoff/pending`. CI simulates the core's capacitance extraction, which has no wire resistance. One resistance extraction of the core, run outside CI (`make pex-rc`, `runs/pex-rc.md`), gives at ff_cold, code 11, vtune 0.9 V, an Rp of 202 ohm against 246 ohm on the capacitance extraction, a divider-input swing of 488 mVpp against 580 mVpp, and a start-up margin of 2.27 against 2.79, so both still meet their limits (400 mVpp and 2).
 
 Longer records that CI does not run are in `runs/`, each made by a make target. Those that a wake depends on (pulses, wakefull, dip, crossings, model) were made again on the drawn tail filter; tune, ratios, pushing, pex-rc and tailmod run the oscillator in steady state, where the filter only holds gate and casc at DC, and were made before the filter was drawn: the vtune sweep of every band code (`make tune`, `runs/tune.md` and `runs/tune.png`), the tail recovery after pd pulses, also during a wake (`make pulses`, `runs/pulses.md`), the whole wake-up at tt, ss_cold and ff_hot with its frequency settling (`make wakefull`, `runs/wakefull.md` and `runs/wakefull.png`), a supply dip below the range (`make dip`, `runs/dip.md`), the transistor points from which the band search's ratios are generated (`make ratios`, `tests/cases/tune_points.txt`), the shortest bench of each block at the crossings of the specification's ranges that the five corners leave out (`make crossings`, `runs/crossings.md`), supply pushing at band 01 (`make pushing`, `runs/pushing.md`), the model's table and error budget (`make model`, `runs/model.md`), the resistance extraction of the core against its capacitance extraction (`make pex-rc`, `runs/pex-rc.md`, about 15 minutes of one core), and the tail current's pull on frequency on transistors at the model's phase-noise points (`make tailmod`, `runs/tailmod.md`).
 

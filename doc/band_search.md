@@ -83,7 +83,7 @@ A search at wake spends part of that margin, and the window is as short as the 1
 | One count | 0.37 % | at least 270 counts over 2 us (code 11 at ff_cold, 2.161 GHz at vtune 0.9 V) |
 | Rounding of the target and the edges | 0.02 % | one count in 4880 |
 | 20 mV of vtune hold error | up to 0.07 % | the slope near 0.9 V |
-| Sum | 0.46 % | against 0.49 % (12 MHz) for the row, and 0.58 % (14.1 MHz) at ss_hot |
+| Sum | 0.46 % | against 0.49 % (12 MHz) for the row, and 0.58 % (14.2 MHz) at ss_hot |
 
 A 1.6 us window would already use the whole 12 MHz, and 2 us is the shortest window that keeps a power of two between the two window lengths.
 

@@ -2,7 +2,7 @@
 
 tamedtank is a 2.4 GHz LC VCO with its own bias, in SKY130 on 1.8 V devices, for the synthesizer of a duty-cycled radio. It wakes from power-down to steady amplitude in under a microsecond at every corner, because a switch bypasses the tail filter's resistor for a timed window after each wake. An NMOS cross-coupled pair on a cascode tail mirror drives an external 2 nH differential inductor. Inversion-mode varactors tune it over about 6 % in each of four bands, picked by two band bits, and AC-coupled source followers drive the divider's NMOS input pair.
 
-Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 05:35 UTC) and `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-24 05:35 UTC). The files that each run records as its inputs match those of the tree at 19a3974, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
+Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 08:02 UTC), `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-24 08:03 UTC) and `signoff run signoff/tail_filter.toml` (verdict PASS, 2026-12-24 07:49 UTC). The files that each run records as its inputs match those of the tree at 284265b, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
 
 ## Pins
 
@@ -26,15 +26,15 @@ Worst value over the five corners, as the sign-off run gave it. A stretch row ga
 | Differential swing at the divider input, least over band codes and vtune | at least 400 mVpp | 575.4 mVpp | ff_cold | met | extracted core |
 | Oscillation frequency at typical, band 01, vtune 0.9 V | at least 2.38, at most 2.504 GHz | 2.4192 GHz | tt | met | extracted core |
 | Divider-input swing at band 01, vtune 0.9 V | at least 400 mVpp | 680 mVpp | ff_cold | met | extracted core |
-| Wake-up from power-down to steady amplitude | at most 2 us | 0.6054 us | ss_hot | met | schematic bias and filter, extracted core |
-| Wake-up, stretch goal | at most 1 us | 0.6054 us | ss_hot | met (stretch) | schematic bias and filter, extracted core |
+| Wake-up from power-down to steady amplitude | at most 2 us | 0.6232 us | ss_hot | met | schematic bias, extracted filter and core |
+| Wake-up, stretch goal | at most 1 us | 0.6232 us | ss_hot | met (stretch) | schematic bias, extracted filter and core |
 | Reaches 1 dB of final amplitude in every mismatch sample | at least 1 | 1 | ss_hot sample 1 | met | extracted core |
-| Self-biased reference starts from zero, on every supply ramp | at least 1 | 1 | tt | met | schematic bias |
+| Self-biased reference starts from zero, on every supply ramp | at least 1 | 1 | tt | met | schematic bias, extracted filter |
 | Supply current, running | at most 8 mA | 4.1831 mA | tt | met | extracted core |
 | Supply current, powered down | at most 2 uA | 0.11537 uA | ff_hot | met | extracted core |
 | Phase noise at 1 MHz from 2.44 GHz, model estimate | at most -108 dBc/Hz | -115.77 dBc/Hz | ff_cold | met | model, parameters from the extracted core |
 | Phase noise at 1 MHz, stretch goal, model estimate | at most -114 dBc/Hz | -115.77 dBc/Hz | ff_cold | met (stretch) | model, parameters from the extracted core |
-| Model against transistors, frequency at band 01, vtune 0.9 V | at most 1 % | 0.78985 % | ss_cold | met | model, parameters from the extracted core |
+| Model against transistors, frequency at band 01, vtune 0.9 V | at most 1 % | 0.78988 % | ss_cold | met | model, parameters from the extracted core |
 | Band-search bench failures | at most 0 | 0 | no corner | met | RTL in Icarus |
 | Outputs unknown after reset | at most 0 | 0 | no corner | met | RTL in Icarus |
 | Worst setup or hold slack over the slow and fast corners | at least 0 ns | 0.0543 ns | no corner | met | OpenROAD flow |
@@ -45,6 +45,12 @@ The drawn core alone, with the inductor, the followers as its load and ideal bia
 | Row | Limit | Result | Worst corner | Status | Source |
 |---|---|---|---|---|---|
 | Part of 2.380 to 2.504 GHz that no band code reaches with vtune within 0.2 to 1.6 V, drawn core alone, extracted | at most 0 MHz | 0 MHz | tt | met | extracted core alone |
+
+The drawn tail filter alone, loaded by a copy of the core's reference diode and a tail device of W 500 um, L 1 um, with ideal bias sources (a row of the project's own):
+
+| Row | Limit | Result | Worst corner | Status | Source |
+|---|---|---|---|---|---|
+| Time from pd falling until the tail current stays within 2 % of final, drawn filter alone, extracted, loaded by the core's reference diode and a W 500 um, L 1 um tail device, ideal reference current | at most 2 us | 0.70986 us | ss_cold | met | extracted filter alone, ideal bias |
 
 ## Curves
 
@@ -67,6 +73,10 @@ Phase noise against offset with its terms, tt (model estimate) (`make model`):
 Layout of the drawn core (`make picture`):
 
 ![Layout of the drawn core](vco_core_layout.png)
+
+Layout of the drawn tail filter (`make picture`):
+
+![Layout of the drawn tail filter](tail_filter_layout.png)
 
 ## Supply current
 
@@ -116,7 +126,7 @@ Shifts of the frequency at band 01, vtune 0.9 V from tt at 1.8 V and 27 C (2.407
 | process | ff_cold process and passives | -97.4 | -102.7 | 0.29 |
 | supply | 1.62 V | -1.2 | -1.8 | 0.47 |
 | supply | 1.98 V | +1.1 | +1.6 | 0.52 |
-| temperature | -40 C | -2.8 | -1.7 | 0.55 |
+| temperature | -40 C | -2.8 | -1.6 | 0.55 |
 | temperature | 85 C | +1.6 | +1.0 | 0.47 |
 | mismatch | 5 samples of the tank sweep, small-signal resonance | sigma 0.16, largest 0.22 from their mean | | |
 
@@ -128,10 +138,10 @@ Terms at 1 MHz from a 2.44 GHz carrier, in dBc/Hz, on the code that reaches 2.44
 
 | Corner | Code | vtune (V) | Kvco (MHz/V) | Tank | Pair | Tail | Varactor | Total | Noise factor | Pair gamma | Ktail (MHz/mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 0.32 | -217 | -125.1 | -123.5 | -119.8 | -123.1 | -116.4 | 5.80 | 1.44 | -2.65 |
-| ss_hot | 00 | 0.60 | -213 | -126.0 | -124.0 | -120.5 | -122.4 | -116.7 | 6.16 | 1.61 | 2.01 |
-| ss_cold | 11 | 0.52 | -314 | -126.2 | -124.5 | -120.6 | -121.2 | -116.5 | 6.09 | 1.47 | -1.42 |
-| ff_hot | 11 | 0.37 | -220 | -127.0 | -125.3 | -121.3 | -122.4 | -117.4 | 6.19 | 1.50 | -0.23 |
+| tt | 10 | 0.32 | -217 | -125.1 | -123.5 | -119.8 | -123.1 | -116.4 | 5.81 | 1.44 | -2.65 |
+| ss_hot | 00 | 0.60 | -213 | -126.0 | -124.0 | -120.5 | -122.4 | -116.7 | 6.17 | 1.61 | 2.01 |
+| ss_cold | 11 | 0.52 | -314 | -126.2 | -124.5 | -120.6 | -121.2 | -116.5 | 6.10 | 1.47 | -1.42 |
+| ff_hot | 11 | 0.37 | -220 | -127.0 | -125.3 | -121.3 | -122.4 | -117.4 | 6.20 | 1.50 | -0.23 |
 | ff_cold | 00 | 0.64 | -323 | -125.3 | -124.4 | -119.4 | -120.7 | -115.8 | 5.99 | 1.23 | 3.60 |
 
 
@@ -141,7 +151,7 @@ From `make model`, recorded in `runs/model.md`.
 
 ## Time to a valid band
 
-The radio raises start with pd still high and lets pd fall. After a calibration (a start with cal high, 132 us, once at power-on or on request) each wake selects the band from the stored edges. With nothing stored, the wake counts the codes instead. The times below come from the logic bench (bench band_search in the sign-off run) over every channel from 2.380 to 2.504 GHz on every corner's table, with the VCO running 0.6 us after pd falls. The VCO itself reaches steady amplitude within 0.6054 us of pd falling (row wake, worst corner ss_hot), so after a warm wake the radio waits for the oscillator, not for the band.
+The radio raises start with pd still high and lets pd fall. After a calibration (a start with cal high, 132 us, once at power-on or on request) each wake selects the band from the stored edges. With nothing stored, the wake counts the codes instead. The times below come from the logic bench (bench band_search in the sign-off run) over every channel from 2.380 to 2.504 GHz on every corner's table, with the VCO running 0.6 us after pd falls. The VCO itself reaches steady amplitude within 0.6232 us of pd falling (row wake, worst corner ss_hot), so after a warm wake the radio waits for the oscillator, not for the band.
 
 | Wake | From | Longest (us) | Mean (us) | Row |
 |---|---|---|---|---|
@@ -158,8 +168,8 @@ For every channel from 2.380 to 2.504 GHz in 1 MHz steps, the code that the sear
 
 | Corner | Pick margin (MHz) | Worst channel (GHz) | Code there |
 |---|---|---|---|
-| tt | 26.6 | 2.435 | 10 |
-| ss_hot | 14.1 | 2.416 | 01 |
+| tt | 26.7 | 2.435 | 10 |
+| ss_hot | 14.2 | 2.416 | 01 |
 | ss_cold | 17.5 | 2.380 | 11 |
 | ff_hot | 18.7 | 2.448 | 10 |
 | ff_cold | 14.6 | 2.415 | 00 |
@@ -184,14 +194,14 @@ A supply dip below the range does not open the wake window again on its return. 
 |---|---|
 | tail current before the dip | 3.046 mA |
 | divider-input swing before the dip | 978 mVpp |
-| tail current, least cycle during the dip | 2.643 mA |
+| tail current, least cycle during the dip | 2.641 mA |
 | divider-input swing, least cycle during the dip | 831 mVpp |
-| ramp detector node, least during the dip | -549 mV |
-| ramp detector node at the return | -1 mV |
+| ramp detector node, least during the dip | -548 mV |
+| ramp detector node at the return | -3 mV |
 | wake window open again after the return | no |
 | tail within 2 % of its value before the dip | 0.002 us |
 | swing within 1 dB of its value before the dip | 0.000 us |
-| tail error at the end of the record, 3.00 us after the return | -0.64 % |
+| tail error at the end of the record, 3.00 us after the return | -0.67 % |
 
 From `make dip`, recorded in `runs/dip.md`.
 

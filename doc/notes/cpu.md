@@ -76,3 +76,7 @@ The tune bench now reads sixteen points a corner instead of eight, tank_ac twelv
 ## With the warm wake
 
 The band search's testbench now also calibrates, selects, stops clk and drops fdiv edges, and runs four drift pairs beside the five tables. It took 19 s in the sign-off run, and the flow of the larger logic 462 s on two cores. One `time make signoff` of this revision (both configurations, one after the other) took 14 min 37 s of wall time and 64 CPU-minutes (user time) on 8 cores with nothing else running. The six faults took 209 s together. On 2 cores the same work comes to about 32 minutes by the CPU time, above the 30 minutes aimed at; that was not run.
+
+## With the drawn tail filter
+
+Every bench that holds the tail filter now runs its extraction. With every finger apart, one whole `time signoff run signoff/tamedtank.toml` took 16 min 38 s of wall time and 81 CPU-minutes (user time) on 8 cores, the osc bench at tt 38 s against 28 s on the schematic filter; with the fingers of M38 and M34 merged (`make extract`), osc took 34 s (three runs of `signoff sim signoff/tamedtank.toml osc --corner tt` beside `make pulses`). One `time make signoff` of this revision with the merged extraction (the three configurations, one after the other) took 13 min 42 s of wall time and 64 CPU-minutes (user time) on 8 cores with nothing else running; `signoff/tail_filter.toml` alone takes about 17 s. The six faults of the main configuration took 205 s together. On 2 cores the same work comes to about 32 minutes by the CPU time, above the 30 minutes aimed at; that was not run.
