@@ -23,10 +23,10 @@ rtune tunedrv vtune 1k
 ctune vtune 0 10p
 
 xdut vdd 0 pd b1 b0 vtune outp outn tamedtank
+xdiv outp outn vdl 0 divider
 
 * The window's capacitor idly is held only by a current source into transistors that are off,
 * so the operating point starts Newton's iteration where the circuit settles: at vdd awake,
 * with the window closed, and at vss in power-down. Without the hint it can fall back to a
 * transient operating point a few nanoseconds into a wake, with the bypass still closed.
 .nodeset v(xdut.xvco.idly)={(1 - pdlevel) * vdd}
-xdiv outp outn vdl 0 divider
