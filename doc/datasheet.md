@@ -2,7 +2,7 @@
 
 tamedtank is a 2.4 GHz LC VCO with its own bias, in SKY130 on 1.8 V devices, for the synthesizer of a duty-cycled radio. It wakes from power-down to steady amplitude in under a microsecond at every corner, because a switch bypasses the tail filter's resistor for a timed window after each wake. An NMOS cross-coupled pair on a cascode tail mirror drives an external 2 nH differential inductor. Inversion-mode varactors tune it over about 6 % in each of four bands, picked by two band bits, and AC-coupled source followers drive the divider's NMOS input pair.
 
-Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 08:02 UTC), `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-24 08:03 UTC) and `signoff run signoff/tail_filter.toml` (verdict PASS, 2026-12-24 07:49 UTC). The files that each run records as its inputs match those of the tree at 284265b, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
+Every figure below comes from `signoff run signoff/tamedtank.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 10:16 UTC), `signoff run signoff/vco_core.toml` (verdict PASS, 2026-12-24 10:16 UTC) and `signoff run signoff/tail_filter.toml` (verdict PASS, 2026-12-24 10:03 UTC). The files that each run records as its inputs match those of the tree at 71f298c, on which this datasheet was written. Where a table or plot names a make target, its figures come from that target's record in `runs/` instead. Phase noise is an estimate of the model. The five corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 or 85 C, and ff at 1.98 V and -40 or 85 C, each with its passives' corner.
 
 ## Pins
 
