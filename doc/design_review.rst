@@ -317,7 +317,7 @@ With every row of the specification met, the built design was read again as a de
 Drawn tail filter
 -----------------
 
-The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filter_layout.md``). Its case is below. Results are from the sign-off runs that the datasheet names, on the core's and the filter's extractions, unless a command is given.
+The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filter_layout.md``). Its cases are below. Results are from the sign-off runs that the datasheet names, on the core's and the filter's extractions, unless a command is given.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +333,8 @@ The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filt
      - main figure judged on an estimate
      - The filter is drawn from the kit's generators in two rows about one channel of tracks, with gate the lowest track under a vss track, met by pdl, en and enb only at column crossings. The main configuration runs every bench that holds the filter on its extraction with fingers merged, and the filter's schematic loses its wire estimates. ``signoff/tail_filter.toml`` holds DRC, LVS, the extraction, row tail_settle on the filter alone and a layout fault. The circuit faults weak_gate_pulldown and ramp_hold_unwired now change the schematic and the layout script alike. On the extraction the operating points of tail_noise, osc, stress, tune and tune_slope fell back to transient ones at ff_cold, so their benches now start them from the closed window (note on benches read in the middle of a wake).
      - ``signoff run signoff/tail_filter.toml``: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match, and row tail_settle 0.40 to 0.71 us (ss_cold), met, against 0.39 to 0.68 us on the schematic (``signoff sim signoff/tail_filter.toml settle --schematic``); the fault bypass_on_ref is caught by LVS. Main sign-off run: rows wake 0.623 us (ss_hot; 0.605 us in the last sign-off run on the schematic filter), wake_mismatch 0.50 to 0.82 us over 10 samples at ss_cold, power_on_settle 0.65 us (ss_cold), pulse_overshoot 0.53 % (ff_hot), tail_noise 82 pA/rtHz (ff_hot), met; the tail gate steps by 24 to 445 uV when the window releases. The same 10 samples with the schematic filter (``signoff sim signoff/tamedtank.toml wake --corner ss_cold --samples 10`` with the filter's layout taken out of the configuration) gave 0.47 to 0.70 us; the draws do not fall on the same devices in the two netlists, so the samples do not pair. make pulses (runs/pulses.md): every pulse from 0.3 ns to 1 us, from steady running and during a wake, gives one whole wake, with pdl high for 10.4 ns or more, the slowest recovery 0.814 us (ss_cold, 20 ns pulse; 0.778 us on the schematic filter) and an overshoot of 0.54 % at most. make wakefull, dip, crossings and model were run again on the drawn filter (runs/).
+   * - X2
+     - Deeper, longer or slower dips below the range than the recorded one to 1.2 V leave the tail unsettled far longer.
+     - brown-outs misjudged
+     - None (U9); stated in the datasheet's operating notes.
+     - Whole-circuit dip runs, not recorded in runs/.

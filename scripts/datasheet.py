@@ -272,12 +272,18 @@ dip = read("runs/dip.md")
 text += ["## Operating notes", "",
          "A supply dip below the range does not open the wake window again on its return. The ramp detector that "
          "holds the window open while the supply rises is coupled to vdd through a MIM capacitor, so a fall of the "
-         "supply pulls its node below vss, and the return only lifts it back to about vss. The tail then comes back "
-         "through its filters instead of through the bypass, and the small error left on it decays with the "
-         "filter's time constant of about 28 us. A dip from 1.8 V to 1.2 V for "
+         "supply pulls its node below vss, and the return only lifts it back to about vss. A drop to 0 V that returns "
+         "before that node has recovered does not open the window either. The tail then comes back through its "
+         "filters instead of through the bypass, so the error left on it depends on the dip's depth, length and "
+         "edges, and it decays with the filter's time constant of about 28 us. A dip from 1.8 V to 1.2 V for "
          "1 us at tt, band 01, vtune 0.9 V, with the VCO running:", ""]
 text += [line for line in section(dip, "Settling after the dip").splitlines() if line.startswith("|")]
-text += ["", "From `make dip`, recorded in `runs/dip.md`.", ""]
+text += ["", "From `make dip`, recorded in `runs/dip.md`.", "",
+         "Deeper, longer or slower dips can leave a larger error that takes much longer to settle. In runs of "
+         "the same circuit, band and vtune that are not recorded in `runs/`, a dip to 0.9 V held for 5 us, "
+         "with 10 us fall and return edges, did not bring the tail back within 2 % of its settled value within "
+         "20 us of the return at tt and ss_cold, and a 1 us drop to 0 V with 0.1 us edges made the tail "
+         "overshoot at ss_cold and settle more slowly than after a power-on ramp from a discharged supply.", ""]
 
 missed = [spec["name"] for spec in limits + core_limits
           if not (rows.get(spec["about"]) or core_rows.get(spec["about"]))["status"].startswith("met")]

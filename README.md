@@ -4,7 +4,7 @@ tamedtank is a 2.4 GHz LC voltage-controlled oscillator with its own bias, in SK
 
 An NMOS cross-coupled pair on a cascode tail mirror drives a 2 nH tank. Inversion-mode nfet_01v8 varactors behind MIM coupling capacitors tune it, and a two-bit MIM bank with NMOS switches picks the band. A weak-inversion beta multiplier biases everything, and source followers, AC-coupled to a common mode of about 1.27 V that tracks the divider's NMOS, drive the NMOS input pair of the next-stage divider.
 
-What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 7 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filter on the cascode gate, and it is also held open while the supply rises, so a power-up ramp settles as a wake does. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.5 mV on the tail gate (wake bench). Any pd pulse empties the filter capacitor, so a pulse that arrives during a wake gives a complete new wake.
+What sets the design apart is its fast-wake tail filter. The tail mirror's gate is fed from the reference through a 4 Mohm, 7 pF low-pass that keeps reference noise out of the tail. A transmission gate shorts the filter resistor for a window timed by a current-starved delay after wake-up, so the tail settles in about half a microsecond instead of tens of microseconds. The same window bypasses the filter on the cascode gate, and it is also held open while the supply rises, so a power-up ramp from a discharged supply settles as a wake does. At the end of the window no current flows in the resistor, so the switch releases with only its charge injection, under 0.5 mV on the tail gate (wake bench). Any pd pulse empties the filter capacitor, so a pulse that arrives during a wake gives a complete new wake.
 
 ```
                   casc_raw

@@ -26,4 +26,4 @@ The wake row does not cover this case, because 1.2 V is outside the specificatio
 A clamp that kept dn from going below vss would re-arm the detector, but it must not take current from dn when dn is above vss during a slow ramp, where the displacement current of C5 is only about 0.7 uA (10 us ramp).
 A diode to vss conducts only 0.5 V below it, which is where the junction of M37 already clamps.
 An NMOS from dn to vss whose gate sits near its threshold would clamp near vss, but it would also draw a subthreshold current from dn during every ramp, and would need its own bias and a fresh check of rows power_on_settle, wake and wake_mismatch at every corner.
-With the tail under 1 % low after a dip that the specification does not cover, the circuit is left as it is and the behaviour is stated in the datasheet's operating notes.
+The specification does not cover dips below its range, so the circuit is left as it is and the behaviour is stated in the datasheet's operating notes.
