@@ -338,3 +338,48 @@ The sixth step drew the tail filter (``layout/tail_filter.tcl``, ``doc/tail_filt
      - brown-outs misjudged
      - None (U9); stated in the datasheet's operating notes.
      - Whole-circuit dip runs, not recorded in runs/.
+
+Cases for later steps
+---------------------
+
+The review of steps 4 to 6 added Y1 and Y2, on operating points that the CI corners leave out, and a review of a sketched regulated centre tap added Z1 to Z4. None of them is built yet. Each row names the step that will carry it and what the project's runs give today, from the sign-off run that the datasheet names unless a command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Step that carries it
+     - Run and result today
+   * - Y1
+     - The pick margin on a hot or cold die with typical passives, which no CI corner holds (their passives move with temperature).
+     - a hot die, the commonest case, keeps under half the budgeted margin
+     - Step 7: make ratios also takes points from tt at 1.8 V, ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C with typical passives; pick_margin at least 12 MHz at all eleven points, and the warm wake's drift on transistors between each process's temperature ends. If the ratios cannot give it, the top ends' drift is flattened in the circuit (W1).
+     - No run of the project holds these points yet (make crossings has none with typical passives at -40 or 85 C). Row pick_margin at the five corners: 14.2 MHz at ss_hot, met.
+   * - Y2
+     - The model's tail terms of phase noise: the one near 2 f0 is too high, and the one near DC too low because the model's K_tail is low.
+     - phase-noise margin misread
+     - Step 8: the impulse sensitivity function bench, with a project row at tt in CI and make isf at the five corners; the model's tail terms corrected from it and from make tailmod.
+     - Not built. make tailmod as in U10; the datasheet's phase noise is the model's estimate.
+   * - Z1
+     - No centre-tap voltage keeps the ff_hot drains under 1.95 V and also the follower sinks and the tail cascode in saturation at ss.
+     - a regulator would trade junction stress for devices out of saturation
+     - Later, after step 8 (the plan's section on junction stress and supply pushing): first cut ff_hot's swing with an amplitude loop or a flatter tail, lower the follower and casc levels at ss, then state the tap's window with its tolerance.
+     - None: no regulator is built, and the tap stays on vdd.
+   * - Z2
+     - stress_junction fails at ff whatever the tap: the follower's drain is on vdd, and the bank switch gates and M11b's drain read above 1.95 V to body.
+     - no design meets the row at a 1.98 V supply with an NMOS drain on vdd
+     - The row stays in ``signoff/pending`` with this analysis until three recorded attempts decide whether it is out of reach.
+     - stress bench, row stress_junction: 2.45 V at ff_hot, 2.16 V at tt, unmet and pending (note on device stress).
+   * - Z3
+     - A regulator's pass device cannot pull the tap down at wake until its error amplifier has bias.
+     - the wake row and the band search would see a moving carrier
+     - Later, with the regulated tap: the pass gate held at a replica of its running value in power-down, and the regulator in the wake benches.
+     - None: no regulator is built. wake_bias, wakefull and stress over a wake will carry it.
+   * - Z4
+     - About a third of the supply pushing comes through the bias, not the tap.
+     - a regulator's benefit overstated
+     - Later: make pushing split into a tap run and a supply run with the tap fixed, and the bias's supply-facing mirror cascoded or fed from the regulated rail.
+     - make pushing (runs/pushing.md, tt, band 01, made before the tail filter was drawn): 9.5 MHz/V at vtune 0.9 V, 8.9 to 10.7 MHz/V over vtune. Not split yet.
